@@ -1,0 +1,46 @@
+CONFIG := signoff/saar_sense.toml
+CORNER ?= tt_1v80_27
+SEED ?= 7
+CHANNEL_BENCHES := chop transfer trim psrr bandwidth range supply stability startup noise swing
+
+.PHONY: all sim trim test pytest signoff pending layout model-mc datasheet clean
+
+all: test
+
+sim:
+	@mkdir -p build
+	@for bench in $(CHANNEL_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim_$$bench.log 2>&1 \
+			|| { echo "$$bench: signoff sim failed, see build/sim_$$bench.log"; exit 1; }; \
+		python3 -m saar_sense.report build/sim/$$bench || exit 1; \
+	done
+
+trim:
+	@mkdir -p build/trim
+	@printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n.option seed=$(SEED)\n.temp 27\n.param vdd=1.8\n' > build/trim/header.spice
+	@cat spice/gain_network.spice spice/bias.spice spice/clock_driver.spice spice/chopper.spice spice/aux_ota.spice \
+		spice/ripple_integrator.spice spice/correction_stage.spice spice/main_stage.spice spice/output_stage.spice > build/trim/cells.spice
+	SIGNOFF_HEADER=$$PWD/build/trim/header.spice SIGNOFF_NETLIST=$$PWD/build/trim/cells.spice SIGNOFF_DIR=build/trim \
+		SIGNOFF_VCM=0 python3 -m saar_sense.trimbench
+
+test: pytest signoff pending
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+layout model-mc datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+clean:
+	rm -rf build

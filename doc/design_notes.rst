@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a failure met while building the channel, with its cause and
+the fix that was kept.
+
+Main path gain of 38 dB
+-----------------------
+
+The first channel loop probe showed 38 dB of loop gain at 10 Hz with the
+chopper path absent. The output PMOS at L = 0.35 um had an intrinsic gain of
+25, and after the mirror devices were lengthened their cascode bias left them
+in triode (0.07 V across a device needing 0.15 V). The output PMOS went to
+L = 0.5 um, the mirror to L = 2 um, and the lvt diode that sets the PMOS
+cascode gate was narrowed until the mirror kept 0.23 V. The loop gain of the
+main path alone rose to 53 dB.
+
+Halved class-AB reference currents
+----------------------------------
+
+Widening the diode of the folding-sink mirror without widening the two 1.25 uA
+sinks that feed the PMOS cascode bias and the class-AB reference halved both
+currents. The sinks were resized with the diode.
+
+Slow tail after an input step
+-----------------------------
+
+With only CM1 the chopper path integrated the whole error of every output step,
+and a 25 mV step left a tail of 90 mV at the output that took more than 20 us
+to decay. The nested Miller capacitor CM2 from the output onto an integrator
+input (with its twin from ground on the other input) gives the chopper path the
+same high-frequency asymptote as the main path. On the first try it landed on
+the wrong input and the gain read 14.2; that slip is kept as the planted
+circuit fault. CM2 was then set to 2.9 pF from the step response, which
+settles within 0.3 mV 12 us after a 0.5 V step at tt_1v80_27.
+
+Chopped start from the mean static state
+----------------------------------------
+
+With mismatch, holding only the integrator outputs at the mean of the two
+static states left the integrator inputs free in the initial operating point.
+CM3 started charged to the wrong voltage and threw the integrator to its rails
+within 1 us, so the offset windows never agreed within 2 uV. The integrator
+inputs are now held at the mean of their static values as well.
+
+Offset shift from the supply square wave
+----------------------------------------
+
+The first mismatch run at tt_1v80_27 read the offset at -131 uV to 118 uV
+(three sigma) because the square wave in phase with the clock moved the
+offset by up to 82 uV, with a sigma of 34 uV, while the quiet offset had a
+sigma of 10 uV. Moving one block at a time onto a clean supply in one sample
+pointed at aux_ota. Its input pair had the well on VDD, so every supply step
+changed the current of both input devices through the body effect and their
+mismatch split it unevenly. With the well on the tail the shift of that
+sample fell from -82 uV to 3 uV, and the three-sigma offset at tt_1v80_27
+became -55 uV to 47 uV.
+
+Trim readings refused at +25 mV
+-------------------------------
+
+trim_code first refused any reading outside 0.4 to 1.4 V. At +25 mV a channel
+of gain 20 reads 1.4 V, so a nominal part was refused. The accepted window is
+now the budgeted linear range at 1.62 V, 0.2 to 1.5 V.
+
+Linear range reported below ground
+----------------------------------
+
+linear_range returned the fitted line at the crossing, which put the low end
+of the output range at -1 mV. It now returns the output itself at the
+crossing. The dc sweep was widened to -60 mV to +50 mV because the output
+stays linear to within 10 mV of either rail into the load.
+
+Gain network switches
+---------------------
+
+At W = 80 um the closed switch read 21.5 ohm at ss_1v62_105 with the input at
+0.35 V, over the 20 ohm target. The switches were widened to 120 um. The
+strip lengths were first computed at the model's 30 C reference, which left
+R1 0.15 % low at 27 C. They were recomputed at 27 C.

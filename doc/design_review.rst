@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who saw only the requirements and the plan. Each row is a failing case
+that they worked by hand, with the fix taken into the plan and the test or run
+that covers it. A second reading of the plan added the last two rows. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Ripple read while VDD carries the 20 mV square wave shows 8 to 10 mV
+       peak to peak, because the loop gain at 2 MHz is 0.05 and the output
+       stage passes half a supply step.
+     - costs a row
+     - Ripple is taken in a quiet window of the same run. The square wave is
+       switched on only for the offset windows.
+     - chop, every corner (the quiet window is 30 to 34 us of the deck)
+   * - R2
+     - A square wave a quarter period after the clock edge averages to zero
+       after the output chopper, so supply coupling in phase with the clock is
+       never seen.
+     - costs a row
+     - Offset is taken with the wave in phase with the edge and a quarter
+       period later. The aux_ota supply coupling is budgeted at 50 nS.
+     - chop, every corner
+   * - R3
+     - A single tester reading carries 0.4 mV of noise, 0.35 to 0.46 % of gain
+       at three sigma.
+     - costs a row in production
+     - Readings are averaged over at least 1 ms. trim_code refuses readings
+       whose repeats spread by more than four times their expected noise.
+     - tests of trim_code with noisy, unequal and garbled readings;
+       make model-mc (not built yet)
+   * - R4
+     - The duty of CLK was missing from the offset budget. A duty d leaves
+       (2d - 1) Vos4.
+     - costs margin, or the row
+     - Duty of 50 +- 0.5 % at the pin, clock_driver within 0.2 %, Vos4 at most
+       2 mV at three sigma, bench pulse width of half a period less one edge.
+     - chop; one run at 50.5 % duty on the worst seed outside CI (not run yet)
+   * - R5
+     - A chopped run started from a static operating point lies a whole Vos4
+       from the chopped state and needs about 140 us to settle at low f_x.
+     - costs a row, or the CI time
+     - Every chopped transient starts with the integrator at the mean of the
+       two static states. A figure is printed only when two successive
+       windows agree within 2 uV.
+     - chop at every corner; test of settled_mean
+   * - R6
+     - At f_x of 10 kHz with 10 pF a 15 mV main-path offset needs 1.2 to
+       1.5 V of integrator swing at ss_1v62_0.
+     - costs a row
+     - f_x CM3 of at least 250 kHz pF, integrator window and correction pair
+       linear range as block targets.
+     - block bench of ripple_integrator at ss_1v62_0; chop
+   * - R7
+     - gm3 / (2 pi CM3) below the chopping frequency lets the chopped aux
+       current feed through CM3 as a square wave.
+     - costs the ripple margin
+     - gm3 / (2 pi CM3) of 6 MHz or a nulling resistor of 1/gm3 in series
+       with each CM3.
+     - chop (ripple) at ff_1v98_0
+   * - R8
+     - With the output and feedback poles at 300 kHz the loop phase margin is
+       36 degrees typical and 28 at ff_1v98_0.
+     - costs a row
+     - Every non-dominant pole above 1 MHz at every corner, and the chopper
+       path lag in the phase budget.
+     - stability at every corner
+   * - R9
+     - The class-AB translinear loop with pfet_01v8 needs 1.7 to 2.3 V at
+       ss_1v62_0.
+     - blocks the design
+     - pfet_01v8_lvt for the output PMOS, the PMOS half of the loop and both
+       input pairs.
+     - range at ss_1v62_0; stability
+   * - R10
+     - The input chopper loads the inputs with 1 / (2 fch C_gate), which the
+       ac analysis with static choppers does not see.
+     - costs a row
+     - Bandwidth is measured chopped. C_gate at most 1 pF and R1 of 10 kohm.
+     - bandwidth (chopped transient) at every corner
+   * - R11
+     - R1 and R2 in strips of different width move their ratio with the poly
+       width bias by about 0.2 %.
+     - costs margin
+     - Every resistor and segment from 2.85 um strips, with the same share of
+       head resistance in R1 and R2, and segments sized with their switch.
+     - trim at every corner
+   * - R12
+     - The offset budget added systematic terms in root sum square and took
+       the 30-seed three-sigma estimate at face value.
+     - costs margin, or the row
+     - Systematic terms add linearly, random terms are taken 1.21 times, and
+       each feedback resistor has at least 12,000 um2 of body.
+     - chop at every corner
+   * - R13
+     - The noise stretch row reaches 64 to 68 nV/rtHz at 105 C with high
+       resistors.
+     - costs the stretch row
+     - Noise budgeted at 105 C, R1 lowered to 10 kohm.
+     - noise at every corner
+   * - R14
+     - chop at 240 runs of up to 45,000 points needed over 100 minutes on a
+       2-core machine.
+     - blocks CI on 2 cores
+     - chop under 24,000 points, planted faults aimed at rows without
+       samples, one chop run timed and the tally kept in the README.
+     - the CI log; the README
+   * - R15
+     - 50 dB of supply rejection is not supported once the output stage
+       passes half a supply step.
+     - costs margin
+     - Budget of 45 dB. The gate of the output PMOS follows VDD through the
+       class-AB reference stack.
+     - psrr at every corner
+   * - R16
+     - Each bypassed segment leaves its closed switch in R2, so code steps are
+       uneven and the predicted code can be one off.
+     - costs margin
+     - Segments sized with the closed switch. trim_code reads the predicted
+       code and both neighbours and keeps the best.
+     - trim at every corner; tests of trim_code
+   * - S1
+     - The integrator window of +-0.3 V corrects only 9 to 13 mV of main-path
+       offset through gm2 / gm5, less than the 15 mV required, and 30 seeds
+       can miss the parts that saturate it.
+     - costs a row
+     - The integrator window is raised to +-0.5 V differential with CM3 of
+       10 pF, which corrects 22 mV at f_x of 35 kHz and 16 mV at 25 kHz.
+     - block bench of ripple_integrator at ss_1v62_0; a run with 15 mV forced
+       into the main path (not built yet)
+   * - S2
+     - A disturbance half a period later reverses the offset shift, so a shift
+       that opposes the quiet offset is never seen adding to it.
+     - costs a row
+     - chop measures the quiet offset as well, and adds the larger of the two
+       shifts in the direction of the quiet offset of each sample.
+     - chop at every corner; figure offset_uv

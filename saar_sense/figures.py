@@ -1,0 +1,130 @@
+"""Figures of the channel benches, from the waveforms that their decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasureError, NotSettled, f3db, gain_at, interval_mean, linear_range, peak_to_peak,
+                      period_mean, settled_mean, settling_time)
+from .waveform import column, read_wrdata
+
+GAIN = 20.0
+PERIOD = 500e-9
+
+# chop timeline, as in benches/chop.sp
+QUIET = 30e-6
+EDGE_WINDOWS = 50e-6
+QUARTER_WINDOWS = 70e-6
+WINDOW_PERIODS = 4
+AGREEMENT = 2e-6
+
+# transfer levels, as in benches/transfer.sp
+LEVELS = {"zero": (14e-6, 0.0), "low": (34e-6, -25e-3), "high": (54e-6, 25e-3)}
+LEVEL_PERIODS = 8
+
+PSRR_TONE = 20e3
+PSRR_AMPLITUDE = 20e-3
+PSRR_START = 20e-6
+
+TONES = (10e3, 40e3, 60e3, 80e3, 100e3, 120e3, 150e3, 200e3)
+TONE_START = 20e-6
+TONE_STOP = 120e-6
+
+RAMP_END = 10e-6
+SETTLE_BAND = 1e-3
+
+
+def chop(data):
+    """Offset with the supply quiet and disturbed, and the ripple of the quiet window."""
+    t = column(data, "time")
+    error = (column(data, "v(out)") - column(data, "v(vref)")) / GAIN
+    quiet = settled_mean(t, error, QUIET, PERIOD, WINDOW_PERIODS, AGREEMENT)
+    edge = settled_mean(t, error, EDGE_WINDOWS, PERIOD, WINDOW_PERIODS, AGREEMENT)
+    quarter = settled_mean(t, error, QUARTER_WINDOWS, PERIOD, WINDOW_PERIODS, AGREEMENT)
+
+    # a disturbance half a period later shifts the offset the other way, so the
+    # larger shift is taken in the direction that adds to the quiet offset
+    shift = max(abs(edge - quiet), abs(quarter - quiet))
+    offset = quiet + math.copysign(shift, quiet)
+    ripple = peak_to_peak(t, column(data, "v(out)"), QUIET, QUIET + 2 * WINDOW_PERIODS * PERIOD)
+    return {"offset_uv": offset * 1e6, "offset_quiet_uv": quiet * 1e6, "shift_edge_uv": (edge - quiet) * 1e6,
+            "shift_quarter_uv": (quarter - quiet) * 1e6, "ripple_mvpp": ripple * 1e3}
+
+
+def transfer(data):
+    """Gain from the -25 mV and +25 mV levels, each averaged over whole periods at its end."""
+    t, out = column(data, "time"), column(data, "v(out)")
+    differential = column(data, "v(sense_p)") - column(data, "v(sense_n)")
+    level = {}
+    for name, (end, _) in LEVELS.items():
+        start = end - LEVEL_PERIODS * PERIOD
+        level[name] = (period_mean(t, out, start, PERIOD, LEVEL_PERIODS),
+                       period_mean(t, differential, start, PERIOD, LEVEL_PERIODS))
+    gain = (level["high"][0] - level["low"][0]) / (level["high"][1] - level["low"][1])
+    return {"gain": gain, "out_zero_v": level["zero"][0], "out_low_v": level["low"][0], "out_high_v": level["high"][0]}
+
+
+def psrr(data):
+    """Input-referred rejection of the supply tone, fitted over whole periods of the tone."""
+    t = column(data, "time")
+    stop = PSRR_START + 2 / PSRR_TONE
+    supply = abs(gain_at(t, column(data, "v(vdd_source)"), column(data, "v(out)"), PSRR_TONE, PSRR_START, stop))
+    return {"psrr_db": -20 * math.log10(supply / GAIN), "supply_to_out_db": 20 * math.log10(supply)}
+
+
+def bandwidth(data):
+    """-3 dB point of the tones against the lowest, each fitted against the input."""
+    t, out = column(data, "time"), column(data, "v(out)")
+    differential = column(data, "v(sense_p)") - column(data, "v(sense_n)")
+    gains = [abs(gain_at(t, differential, out, tone, TONE_START, TONE_STOP)) for tone in TONES]
+    figures = {f"gain_{int(tone / 1e3)}k": gain for tone, gain in zip(TONES, gains)}
+    figures["f3db_khz"] = f3db(np.array(TONES), np.array(gains), gains[0]) / 1e3
+    return figures
+
+
+def range_(data):
+    """Ends of the output range where the error from the line through the middle reaches 1 mV."""
+    differential = column(data, "v(sense_p)") - column(data, "v(sense_n)")
+    low, high = linear_range(differential, column(data, "v(out)"), 1e-3, (-10e-3, 10e-3))
+    return {"low_v": min(low, high), "high_v": max(low, high)}
+
+
+def supply(data):
+    """Mean current from the supply over whole chopping periods."""
+    t = column(data, "time")
+    current = -column(data, "i(vsup)")
+    return {"idd_ua": period_mean(t, current, t[-1] - 20 * PERIOD, PERIOD, 20) * 1e6}
+
+
+def startup(data):
+    """Time from the end of the supply ramp until the output stays within 1 mV of its final value."""
+    t, out = column(data, "time"), column(data, "v(out)")
+    final = period_mean(t, out, t[-1] - 10 * PERIOD, PERIOD, 10)
+    return {"settle_us": (settling_time(t, out, final, SETTLE_BAND, RAMP_END) - RAMP_END) * 1e6, "final_v": final}
+
+
+BENCHES = {"chop": chop, "transfer": transfer, "psrr": psrr, "bandwidth": bandwidth, "range": range_,
+           "supply": supply, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m saar_sense.figures {{{','.join(BENCHES)}}}")
+    name = arguments[0]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = read_wrdata(folder / f"{name}.dat")
+    try:
+        figures = BENCHES[name](data)
+    except NotSettled as error:
+        # no figure is printed for a run that has not settled, and the row reports it as missing
+        print(f"{name}: not settled: {error}")
+        return
+    for key, value in figures.items():
+        print(f"{key} = {value:.9g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

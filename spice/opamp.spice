@@ -1,0 +1,29 @@
+.subckt opamp vdd vss ib_aux ib_int ib_cor ib_main ph phb inp inn out aux_cmo aux_cmi int_cmo int_cmi
+
+* chopper path
+xchi vdd vss ph phb inp inn aux_inp aux_inn chopper
+xaux vdd vss ib_aux aux_inp aux_inn aux_outp aux_outn aux_cmo aux_cmi aux_ota
+xcho vdd vss ph phb aux_outp aux_outn int_inp int_inn chopper
+xint vdd vss ib_int int_inp int_inn int_outp int_outn int_cmo int_cmi ripple_integrator
+xcor vdd vss ib_cor int_outp int_outn fold_a fold_b correction_stage
+
+* main path
+xmain vdd vss ib_main inp inn fold_a fold_b gp gn main_stage
+xout vdd vss gp gn out int_inn int_inp output_stage
+
+* wire loads between blocks
+cw_inp inp vss 10f
+cw_inn inn vss 10f
+cw_aux_inp aux_inp vss 5f
+cw_aux_inn aux_inn vss 5f
+cw_aux_outp aux_outp vss 5f
+cw_aux_outn aux_outn vss 5f
+cw_int_inp int_inp vss 5f
+cw_int_inn int_inn vss 5f
+cw_int_outp int_outp vss 10f
+cw_int_outn int_outn vss 10f
+cw_fold_a fold_a vss 10f
+cw_fold_b fold_b vss 10f
+cw_gp gp vss 10f
+cw_gn gn vss 10f
+.ends opamp
