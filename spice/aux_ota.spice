@@ -25,12 +25,16 @@ xmt2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.
 xmt3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt5 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1a fold_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
-xm1b fold_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
-xm2a fold_b inn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
-xm2b fold_b inn tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
+xm1a fold_a inp tail well sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
+xm1b fold_a inp tail well sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
+xm2a fold_b inn tail well sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
+xm2b fold_b inn tail well sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=1 ad=87 as=87 pd=600.58 ps=600.58
 * deep weak inversion for gm4 of 50 uS at 2.5 uA; 600 um2 a side is the most area that stays under 1 pF a gate
-* well on the tail, since a well on vdd turns every supply step into a current that the pair's mismatch splits unevenly
+* well from a filtered vdd: its body effect lifts the tail clear of the folding nodes at 0.03 V common mode,
+* and the filter keeps supply steps at the chopping frequency off the body, where the pair's mismatch would split them unevenly
+xrwell vdd well vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcwell well vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 1 mohm and 2 pF, a 2 us time constant against 0.5 us chopping periods
 
 * folding sinks
 xm3 fold_a nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -118,7 +118,6 @@ meas dc vin_lo when vout=-0.5
 meas dc gain_hi find gain_db at=$&vin_hi
 meas dc gain_lo find gain_db at=$&vin_lo
 let gain_edge_db = min(gain_hi, gain_lo)
-let offset3_mv = 0
 meas dc vin_zero when vout=0
 let offset3_mv = 1000*vin_zero
 echo "gain_mid_db = $&gain_mid_db"
