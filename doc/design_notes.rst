@@ -56,6 +56,14 @@ mismatch split it unevenly. With the well on the tail the shift of that
 sample fell from -82 uV to 3 uV, and the three-sigma offset at tt_1v80_27
 became -55 uV to 47 uV.
 
+The whole run that followed showed why the well had been on VDD. At
+ss_1v62_105 with 0 V common mode the input pair went into triode without the
+body effect that lifts its tail, and the gain read 18.2 with a 3.2 % error and
+49 kHz of bandwidth. The well now hangs on VDD through 1 Mohm of res_high_po
+with 2 pF of MIM to ground. It keeps the body effect at dc and holds supply
+steps at the chopping frequency off the body. The three-sigma offset at
+tt_1v80_27 reads -57 uV to 47 uV with it.
+
 Trim readings refused at +25 mV
 -------------------------------
 
@@ -78,3 +86,48 @@ At W = 80 um the closed switch read 21.5 ohm at ss_1v62_105 with the input at
 0.35 V, over the 20 ohm target. The switches were widened to 120 um. The
 strip lengths were first computed at the model's 30 C reference, which left
 R1 0.15 % low at 27 C. They were recomputed at 27 C.
+
+Mirror ratios of narrow PMOS devices
+------------------------------------
+
+In aux_ota the narrow-width effect made PMOS sources of W = 2 to 4 um carry
+about 25 % more than a W = 20 um diode. Every PMOS mirror in aux_ota and
+ripple_integrator is now built of equal W = 8 um, L = 4 um units, each its own
+instance.
+
+NMOS length beyond the model bins
+---------------------------------
+
+nfet_01v8 at L = 28 um gave "could not find a valid modelname" because the
+kit's bins stop at L = 20 um. Long devices use L = 20 um.
+
+Common-mode references that followed the sheet resistance
+---------------------------------------------------------
+
+I times R references for the output common modes of aux_ota and
+ripple_integrator moved with the +-14 % corners of res_high_po, and the aux
+common mode reached 0.695 V at ss_1v62_105 with high resistors. Each reference
+is now an NMOS diode near its zero-temperature-coefficient density divided by
+a resistor ratio, which stays within 0.58 to 0.62 V and 0.49 to 0.52 V over
+every corner and passive corner.
+
+Integrator common mode and sensing
+----------------------------------
+
+A moderate-inversion input pair in ripple_integrator left 0.17 V on its tail
+at ss_1v62_0, and a weak common-mode loop let the output common mode fall by
+44 mV. The pair went to weak inversion and the common-mode loop now controls
+2 of the 5 uA of the output sinks. An undegenerated sensing pair saturated at
++-0.25 V a side, so it was degenerated with 300 kohm.
+
+Block targets still missed
+--------------------------
+
+These are block targets of the plan, not rows of the specification. The
+three-sigma offset of aux_ota over seeds 1 to 30 at tt_1v80_27 is 2.47 mV
+against 2 mV, because the input pair cannot grow past 600 um2 a side without
+passing 1 pF a gate. Its noise at 1 kHz with the choppers static is about
+64 nV/rtHz at tt_1v80_27 and 69 nV/rtHz at 105 C against the 50 nV/rtHz budget
+line, mostly flicker noise of the NMOS folding sinks. The integrator window at
+ff with 1.62 V and 105 C is +-0.44 V against +-0.5 V. These figures come from
+the block testbenches in benches/blocks/ run by hand outside CI.

@@ -135,10 +135,13 @@ was eased.
        offset through gm2 / gm5, less than the 15 mV required, and 30 seeds
        can miss the parts that saturate it.
      - costs a row
-     - The integrator window is raised to +-0.5 V differential with CM3 of
-       10 pF, which corrects 22 mV at f_x of 35 kHz and 16 mV at 25 kHz.
-     - block bench of ripple_integrator at ss_1v62_0; a run with 15 mV forced
-       into the main path (not built yet)
+     - The integrator window is a block target of +-0.5 V differential at
+       40 dB of stage gain or more (the block bench reads +-0.55 V to
+       +-0.67 V at the four corners with CM3 of 8 pF, and +-0.44 V at ff with
+       1.62 V and 105 C). The correction range in millivolts of main-path
+       offset has not been measured yet.
+     - block bench of ripple_integrator; a run with 15 mV forced into the
+       main path (not built yet, listed as pending)
    * - S2
      - A disturbance half a period later reverses the offset shift, so a shift
        that opposes the quiet offset is never seen adding to it.

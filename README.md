@@ -1,0 +1,124 @@
+# saar-sense
+
+saar-sense is a SKY130 hard macro that senses the current of a core rail for the power manager of an accelerator chip. It reads the voltage across the low-side sense resistor of the rail and drives the chip's telemetry ADC:
+
+    OUT = VREF + G * (SENSE_P - SENSE_N),   G = 20 at the middle of the trim range
+
+A difference amplifier of res_high_po resistors sets the gain around a chopper offset-stabilized operational amplifier in the manner of Witte, Makinwa and Huijsing ("A CMOS chopper offset-stabilized opamp", IEEE Journal of Solid-State Circuits, 2007). A main path of a folded cascode and a class-AB output stage sets the bandwidth. A chopped auxiliary path measures the offset of the main path and cancels it through a correction pair, so the offset stays within 100 uV while the logic around the macro switches the shared 1.8 V supply. The two paths are compensated by multipath hybrid nested Miller compensation. The offset is never trimmed. A 5-bit word trims the gain over +-3 % in steps of about 0.19 %.
+
+## Block diagram
+
+    SENSE_N --R1a--+---- trim segments a ---- R2a -----------------------------+
+                   | INM                                                       |
+    SENSE_P --R1b--+--+- trim segments b ---- R2b ---- VREF                    |
+                   |  | INP                                                    |
+                   |  +--> main_stage (gm5) --> output_stage (gm1, CM1) -------+--> OUT
+                   |  |        ^ folding nodes          |  CM2 (nested)        |    20 pF || 20 kohm
+                   |  |        |                        v                      |
+                   |  |   correction_stage (gm2) <-- ripple_integrator (gm3, CM3)
+                   |  |                                   ^
+                   +--+--> chopper --> aux_ota (gm4) --> chopper
+                                 ^                          ^
+    CLK ----------> clock_driver +--------------------------+
+    IBIAS --------> bias --> 5 uA to each biased block     GAIN[4:0] --> gain_network switches
+
+Each block is one hand-written SPICE subcircuit in `spice/`. `spice/opamp.spice` and `spice/saar_sense.spice` join them.
+
+| block | file | function |
+|---|---|---|
+| gain_network | spice/gain_network.spice | R1 of 10 kohm (8 strips in parallel), R2 of 194 kohm (2 chains of 5 strips) and binary segments of 387 ohm steps with NMOS bypass switches, all 2.85 um res_high_po strips |
+| bias | spice/bias.spice | mirrors the 10 uA at IBIAS into one 5 uA sink a block |
+| clock_driver | spice/clock_driver.spice | complementary chopper phases from CLK |
+| chopper | spice/chopper.spice | four transmission gates, at the input and the output of aux_ota |
+| aux_ota | spice/aux_ota.spice | fully differential folded cascode with a common-centroid pfet_01v8_lvt input quad and continuous-time common-mode feedback |
+| ripple_integrator | spice/ripple_integrator.spice | differential Miller integrator on cap_mim_m3_1 with nulling resistors and common-mode feedback |
+| correction_stage | spice/correction_stage.spice | degenerated pfet_01v8_lvt pair that injects the correction into the folding nodes |
+| main_stage | spice/main_stage.spice | pfet_01v8_lvt folded cascode with the floating current source and the class-AB control |
+| output_stage | spice/output_stage.spice | class-AB pair (pfet_01v8_lvt and nfet_01v8), CM1 and the nested Miller capacitor CM2 |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | shared with the digital logic around the macro |
+| VSS | ground | 0 V | substrate and every block |
+| SENSE_P, SENSE_N | analog in | 0 to 0.3 V common mode, +-25 mV differential | sense resistor terminals |
+| VREF | analog in | 0.9 V | output reference, driven from 20 ohm or less |
+| OUT | analog out | 0.4 to 1.4 V | into 20 pF in parallel with 20 kohm to ground |
+| IBIAS | analog in | 10 uA sunk | the only bias source |
+| CLK | digital in | 0 / VDD, 2 MHz, duty 50 +- 0.5 % | chopping clock; held at one level it holds the choppers static |
+| GAIN[4:0] | digital in | 0 / VDD, static | gain trim code; 0 gives -3 %, 31 gives +3 %, 16 is the middle code |
+
+## Results
+
+Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 79a12b4 (2026-12-23, this machine, 8 cores), read from its `spec/table.md`. Every block was simulated from its SPICE netlist with estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist, and no figure comes from the behavioural model, which is not built yet. Binding rows run at 0 V and 0.3 V common mode at each of the four corners below. Offset and ripple take 30 fixed-seed mismatch samples at every corner.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| offset, mean and three sigma (uV) | -100 to 100 | -65.6 (range -65.6 to 56.7) | ss_1v62_105, 0 V | met, schematic |
+| gain error after trim (%) | 0.3 | 0.075 | ff_1v98_0, 0 V | met, schematic |
+| gain error at the corner (%) | 0.5 | 0.173 | ss_1v62_105, 0 V | met, schematic |
+| ripple, worst sample (mV pp) | 2 | 0.135 | ff_1v98_0, 0.3 V | met, schematic |
+| supply rejection at 20 kHz (dB) | 40 | 46.1 | ss_1v62_105, 0 V | met, schematic |
+| closed-loop bandwidth (kHz) | 50 | 56.7 | ss_1v62_105, 0 V | met, schematic |
+| linear range low end at 1.62 V (V) | 0.4 | 0.0004 | ss_1v62_105, 0.3 V | met, schematic |
+| linear range high end at 1.62 V (V) | 1.4 | 1.606 | ss_1v62_105, 0 V | met, schematic |
+| supply current, tt_1v80_27 (uA) | 350 | 166.4 | tt_1v80_27 | met, schematic |
+| gain at the middle code, typical (V/V) | 19.4 to 20.6 | 20.046 | tt_1v80_27, 0.3 V | met, schematic |
+| gain at the middle code, every corner (V/V) | 19.4 to 20.6 | 20.112 (range 19.929 to 20.112) | ss_1v62_105, 0 V | met, schematic |
+| channel loop phase margin (deg) | 45 | 75.9 | ss_1v62_105, 0 V | met, schematic |
+| aux_ota common-mode loop phase margin (deg) | 45 | 111.7 | ff_1v98_0, 0.3 V | met, schematic |
+| ripple_integrator common-mode loop phase margin (deg) | 45 | 119.1 | ff_1v98_0, 0 V | met, schematic |
+| start-up settling to 1 mV (us) | 200 | 25.0 | ss_1v62_105 | met, schematic |
+| model bandwidth against the transistors (%) | 15 | not measured | | pending, no model yet |
+| noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 86.5 (range 74.0 to 86.5) | ss_1v62_105 | missed, schematic |
+| distance from VDD sourcing 1 mA (mV, stretch) | 200 | 159.1 | ss_1v62_105 | met, schematic |
+| distance from ground sinking 1 mA (mV, stretch) | 200 | 189.2 | ss_1v62_105 | met, schematic |
+
+The noise row is a stretch row and gates nothing. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the chopped channel is an estimate from `.noise` with the choppers held static. Most of it is flicker noise of the NMOS folding sinks of aux_ota.
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt_1v80_27 | tt | 1.80 V | 27 C | typical |
+| ss_1v62_105 | ss | 1.62 V | 105 C | high |
+| ss_1v62_0 | ss | 1.62 V | 0 C | high |
+| ff_1v98_0 | ff | 1.98 V | 0 C | low |
+
+## Use
+
+`signoff` is the project's sign-off command and a tool that the project needs, installed on the machine beside ngspice. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that stand in `signoff/pending`, the list of rows and parts not met or not built yet, which CI prints at the end of every run.
+
+    make sim CORNER=ss_1v62_105    # every channel bench at one corner; prints each figure, tagged schematic or extracted
+    make test                      # what CI runs: pytest, then signoff run on each configuration in signoff/, then the pending list
+    make trim SEED=7               # production trim on mismatch sample 7 at 27 C and 1.8 V: the code and the residual gain error
+
+`make layout`, `make model-mc` and `make datasheet` are not built yet. They stop with an error and are listed in `signoff/pending`.
+
+## Verification
+
+Every bench is a plain ngspice deck in `benches/` that drives the channel as the chip will (`benches/channel.spice`): the sense resistor with its current source, 2 ohm of wiring to each input pin, VREF through 10 ohm, IBIAS from 10 uA with 10 Mohm in parallel, CLK at 2 MHz with 2 ns edges through 1 kohm and a high time of half a period less one edge, VDD through 1 ohm, and 20 pF in parallel with 20 kohm on OUT. Each chopped transient starts with the integrator outputs and inputs at the mean of the two static states. The post-processing in `saar_sense/figures.py` averages over whole chopping periods and prints an offset only when two successive windows of four periods agree within 2 uV.
+
+| bench | analysis | figures |
+|---|---|---|
+| chop | transient, chopping on, zero input: a quiet window, then a 20 mV square wave on VDD in phase with the clock edge, then a quarter period later | offset_uv, ripple_mvpp |
+| transfer | transient, chopping on, 0, -25 and +25 mV | gain |
+| trim | command bench `saar_sense.trimbench`: trim_code at 27 C, 1.8 V and 0 V common mode, then readings at the corner with the code found | residual_pct, error_pct |
+| psrr | transient, 20 mV 20 kHz sine on VDD, fitted over two periods | psrr_db |
+| bandwidth | transient, eight 0.5 mV tones from 10 to 200 kHz fitted against the input | f3db_khz |
+| range | dc sweep at 1.62 V, choppers static, error from the line through the middle reaching 1 mV | low_v, high_v |
+| supply | transient, mean current into VDD over whole periods | idd_ua |
+| stability | ac, choppers static, Tian probes in the channel loop and in both common-mode loops | three phase margins |
+| startup | transient, VDD ramp over 10 us, clock from the end of the ramp | settle_us |
+| noise | .noise, choppers static | en_1k_nv |
+| swing | dc, 1 mA sourced and sunk with the input overdriven | high_mv, low_mv |
+
+The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. One planted circuit fault, `tests/faults/nested_miller_swapped.patch`, puts the nested Miller capacitor on the wrong integrator input, and signoff checks that the transfer_typical row then fails. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
+
+One chop run at tt_1v80_27 takes 14,070 time points and 36 s on one core (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`). The whole `signoff run` above took 18 min 21 s on 8 cores and 139 core-minutes, of which the 240 chop runs are most, so a 2-core machine needs about 70 minutes.
+
+## Documents
+
+- `doc/design_review.rst`: the failing cases found in the plan, their fixes and the runs that cover them.
+- `doc/design_notes.rst`: each design failure met on the way, with its cause and fix.
+
+The reference thesis for the chopper offset-stabilized structure is S. K. R. Berg, "A Chopper Offset-Stabilized Operational Amplifier in 22nm FD-SOI", master's thesis, Norwegian University of Science and Technology, 2019 (sections 2.3, 2.4 and 2.5). Its equations carry over to SKY130, and its device sizes and figures do not.
