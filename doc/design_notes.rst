@@ -2,13 +2,14 @@ Design notes
 ============
 
 Each entry is a failure met while building the channel, with its cause and
-the fix that was kept.
+the fix that was kept, and it names the run that gave its figures. Scratch
+decks named here were run by hand and are not kept.
 
 Main path gain of 38 dB
 -----------------------
 
-The first channel loop probe showed 38 dB of loop gain at 10 Hz with the
-chopper path absent. The output PMOS at L = 0.35 um had an intrinsic gain of
+A scratch loop-gain deck of the main path alone (ideal feedback resistors, no
+chopper path, tt_1v80_27) showed 38 dB of loop gain at 10 Hz. The output PMOS at L = 0.35 um had an intrinsic gain of
 25, and after the mirror devices were lengthened their cascode bias left them
 in triode (0.07 V across a device needing 0.15 V). The output PMOS went to
 L = 0.5 um, the mirror to L = 2 um, and the lvt diode that sets the PMOS
@@ -27,7 +28,8 @@ Slow tail after an input step
 
 With only CM1 the chopper path integrated the whole error of every output step,
 and a 25 mV step left a tail of 90 mV at the output that took more than 20 us
-to decay. The nested Miller capacitor CM2 from the output onto an integrator
+to decay (`signoff sim signoff/saar_sense.toml transfer --corner tt_1v80_27`,
+like every step figure in this entry). The nested Miller capacitor CM2 from the output onto an integrator
 input (with its twin from ground on the other input) gives the chopper path the
 same high-frequency asymptote as the main path. On the first try it landed on
 the wrong input and the gain read 14.2; that slip is kept as the planted
@@ -46,23 +48,25 @@ inputs are now held at the mean of their static values as well.
 Offset shift from the supply square wave
 ----------------------------------------
 
-The first mismatch run at tt_1v80_27 read the offset at -131 uV to 118 uV
+The first mismatch run at tt_1v80_27 (`signoff sim signoff/saar_sense.toml chop
+--corner tt_1v80_27 --samples 30`) read the offset at -131 uV to 118 uV
 (three sigma) because the square wave in phase with the clock moved the
 offset by up to 82 uV, with a sigma of 34 uV, while the quiet offset had a
-sigma of 10 uV. Moving one block at a time onto a clean supply in one sample
-pointed at aux_ota. Its input pair had the well on VDD, so every supply step
+sigma of 10 uV. Sample 25 at 0.3 V common mode of that run, rerun by hand with
+one block at a time on a clean supply, pointed at aux_ota. Its input pair had the well on VDD, so every supply step
 changed the current of both input devices through the body effect and their
 mismatch split it unevenly. With the well on the tail the shift of that
 sample fell from -82 uV to 3 uV, and the three-sigma offset at tt_1v80_27
-became -55 uV to 47 uV.
+became -55 uV to 47 uV in a second 30-sample run with the well on the tail.
 
-The whole run that followed showed why the well had been on VDD. At
+The whole `signoff run` at commit 28e3348 showed why the well had been on VDD. At
 ss_1v62_105 with 0 V common mode the input pair went into triode without the
 body effect that lifts its tail, and the gain read 18.2 with a 3.2 % error and
 49 kHz of bandwidth. The well now hangs on VDD through 1 Mohm of res_high_po
 with 2 pF of MIM to ground. It keeps the body effect at dc and holds supply
-steps at the chopping frequency off the body. The three-sigma offset at
-tt_1v80_27 reads -57 uV to 47 uV with it.
+steps at the chopping frequency off the body. The 30-sample chop run at
+tt_1v80_27 reads -57 uV to 47 uV with it, and the whole run at commit 79a12b4
+meets every binding row.
 
 Trim readings refused at +25 mV
 -------------------------------
@@ -82,7 +86,8 @@ stays linear to within 10 mV of either rail into the load.
 Gain network switches
 ---------------------
 
-At W = 80 um the closed switch read 21.5 ohm at ss_1v62_105 with the input at
+On the gain_network block testbench run by hand, the closed switch read
+21.5 ohm at W = 80 um at ss_1v62_105 with the input at
 0.35 V, over the 20 ohm target. The switches were widened to 120 um. The
 strip lengths were first computed at the model's 30 C reference, which left
 R1 0.15 % low at 27 C. They were recomputed at 27 C.
@@ -90,7 +95,7 @@ R1 0.15 % low at 27 C. They were recomputed at 27 C.
 Mirror ratios of narrow PMOS devices
 ------------------------------------
 
-In aux_ota the narrow-width effect made PMOS sources of W = 2 to 4 um carry
+On the aux_ota block testbench run by hand, the narrow-width effect made PMOS sources of W = 2 to 4 um carry
 about 25 % more than a W = 20 um diode. Every PMOS mirror in aux_ota and
 ripple_integrator is now built of equal W = 8 um, L = 4 um units, each its own
 instance.
@@ -104,7 +109,7 @@ kit's bins stop at L = 20 um. Long devices use L = 20 um.
 Common-mode references that followed the sheet resistance
 ---------------------------------------------------------
 
-I times R references for the output common modes of aux_ota and
+On the block testbenches run by hand, I times R references for the output common modes of aux_ota and
 ripple_integrator moved with the +-14 % corners of res_high_po, and the aux
 common mode reached 0.695 V at ss_1v62_105 with high resistors. Each reference
 is now an NMOS diode near its zero-temperature-coefficient density divided by
@@ -114,7 +119,8 @@ every corner and passive corner.
 Integrator common mode and sensing
 ----------------------------------
 
-A moderate-inversion input pair in ripple_integrator left 0.17 V on its tail
+On the ripple_integrator block testbench run by hand, a moderate-inversion
+input pair left 0.17 V on its tail
 at ss_1v62_0, and a weak common-mode loop let the output common mode fall by
 44 mV. The pair went to weak inversion and the common-mode loop now controls
 2 of the 5 uA of the output sinks. An undegenerated sensing pair saturated at
