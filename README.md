@@ -22,7 +22,7 @@ A difference amplifier of res_high_po resistors sets the gain around a chopper o
     CLK ----------> clock_driver +--------------------------+
     IBIAS --------> bias --> 5 uA to each biased block     GAIN[4:0] --> gain_network switches
 
-Each block is one hand-written SPICE subcircuit in `spice/`. `spice/opamp.spice` and `spice/saar_sense.spice` join them.
+Each block is one SPICE subcircuit in `spice/`, kept by hand. The repeated unit devices of aux_ota and ripple_integrator were first typed out by a throwaway script and then edited by hand, so those two files are maintained as hand-written ones. `spice/opamp.spice` and `spice/saar_sense.spice` join the blocks.
 
 | block | file | function |
 |---|---|---|
