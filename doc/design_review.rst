@@ -136,7 +136,8 @@ was eased.
        can miss the parts that saturate it.
      - costs a row
      - The integrator window is a block target of +-0.5 V differential at
-       40 dB of stage gain or more (the block bench reads +-0.55 V to
+       40 dB of stage gain or more (the ripple_integrator block testbench, run by
+       hand outside CI, reads +-0.55 V to
        +-0.67 V at the four corners with CM3 of 8 pF, and +-0.44 V at ff with
        1.62 V and 105 C). The correction range in millivolts of main-path
        offset has not been measured yet.
