@@ -1,10 +1,9 @@
+.include aux_path.spice
+
 .subckt opamp vdd vss ib_aux ib_int ib_cor ib_main ph phb inp inn out aux_cmo aux_cmi int_cmo int_cmi
 
 * chopper path
-xchi vdd vss ph phb inp inn aux_inp aux_inn chopper
-xaux vdd vss ib_aux aux_inp aux_inn aux_outp aux_outn aux_cmo aux_cmi aux_ota
-xcho vdd vss ph phb aux_outp aux_outn int_inp int_inn chopper
-xint vdd vss ib_int int_inp int_inn int_outp int_outn int_cmo int_cmi ripple_integrator
+xpath vdd vss ib_aux ib_int ph phb inp inn int_inp int_inn int_outp int_outn aux_cmo aux_cmi int_cmo int_cmi aux_path
 xcor vdd vss ib_cor int_outp int_outn fold_a fold_b correction_stage
 
 * main path
@@ -14,10 +13,6 @@ xout vdd vss gp gn out int_inn int_inp output_stage
 * wire loads between blocks
 cw_inp inp vss 10f
 cw_inn inn vss 10f
-cw_aux_inp aux_inp vss 5f
-cw_aux_inn aux_inn vss 5f
-cw_aux_outp aux_outp vss 5f
-cw_aux_outn aux_outn vss 5f
 cw_int_inp int_inp vss 5f
 cw_int_inn int_inn vss 5f
 cw_int_outp int_outp vss 10f
