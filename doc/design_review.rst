@@ -150,3 +150,32 @@ was eased.
      - chop measures the quiet offset as well, and adds the larger of the two
        shifts in the direction of the quiet offset of each sample.
      - chop at every corner; figure offset_uv
+   * - L1
+     - A part outside the trim span still finished with a code. A part with a
+       gain of 21.5 at code 16 predicts a code far below 0, the search clamps
+       to code 0, and trim_code returned code 0 at 20.84, 4.2 % high, with no
+       error.
+     - costs a row
+     - trim_code refuses a part whose kept code leaves more than 0.3 % of
+       gain error.
+     - test_part_just_inside_the_span_keeps_the_end_code,
+       test_part_beyond_the_span_is_refused and
+       test_prediction_clamps_to_the_end_code; the state machine's bench
+       (not built yet)
+   * - L3
+     - Tester samples closer together than the channel's time constant are
+       correlated, so a 1 ms reading carries about 26 uV of noise at
+       55 nV/rtHz, not the 8.9 uV that trim_code expected. The spread limit
+       of four times 8.9 uV refused about a third of the readings of good
+       parts taken with two repeats.
+     - costs margin, and yield
+     - The expected noise of a reading is e_out / sqrt(2 T), with e_out the
+       input-referred density times the noise gain of 21. The default of
+       trim_code takes the 76.5 nV/rtHz at 1 kHz of the noise bench at
+       tt_1v80_27 (a .noise estimate with the choppers static) and T of
+       1 ms, about 36 uV.
+     - test_reading_noise_follows_density_and_time,
+       test_spread_limit_at_the_expected_noise, test_noisy_good_parts_pass,
+       test_old_noise_figure_refuses_most_good_parts and
+       test_noisy_part_with_a_garbled_reading_is_refused; make model-mc (not
+       built yet)

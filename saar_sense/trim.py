@@ -18,15 +18,35 @@ OUTPUT_HIGH = 1.5
 GAIN_LOW = 18.0
 GAIN_HIGH = 22.0
 
-# expected noise of one reading, a 1 ms tester average
-DEFAULT_NOISE = 0.4e-3 / math.sqrt(2000)
+# expected noise of one reading
+# .noise estimate at 1 kHz with the choppers static, from signoff sim signoff/saar_sense.toml noise --corner tt_1v80_27
+INPUT_NOISE_DENSITY = 76.489e-9
+NOISE_GAIN = 21
+READING_SECONDS = 1e-3
 SPREAD_LIMIT = 4.0
+
+# gain error allowed after trim
+TRIMMED_ERROR_PCT = 0.3
 
 Reading = Sequence[float]
 
 
 class TrimError(ValueError):
     pass
+
+
+def reading_noise(input_density, seconds, noise_gain=NOISE_GAIN):
+    """Expected noise in volts of one reading averaged over seconds.
+
+    input_density is the input-referred noise density in V/rtHz. Samples
+    closer together than the channel's time constant are correlated, so the
+    noise follows the output density over the length of the average,
+    e_out / sqrt(2 T), and not the number of samples.
+    """
+    return input_density * noise_gain / math.sqrt(2 * seconds)
+
+
+DEFAULT_NOISE = reading_noise(INPUT_NOISE_DENSITY, READING_SECONDS)
 
 
 @dataclass(frozen=True)
@@ -79,7 +99,10 @@ def trim_code(read: Callable[[int], tuple[Reading, Reading]], noise=DEFAULT_NOIS
     predicted. The predicted code and its neighbours within 0 to 31 are read,
     each code once, and the one with the gain nearest 20.0 is kept. On an
     exact tie the lower code is kept. Any refused reading raises TrimError,
-    so no code is returned for a part that cannot be measured.
+    so no code is returned for a part that cannot be measured. A kept code
+    that still leaves more than TRIMMED_ERROR_PCT of gain error raises
+    TrimError as well, because the prediction clamps at codes 0 and 31 and
+    would otherwise return an end code for a part outside the trim span.
     """
     readings = {}
     gains = {}
@@ -106,7 +129,12 @@ def trim_code(read: Callable[[int], tuple[Reading, Reading]], noise=DEFAULT_NOIS
     for code in candidates:
         measure(code)
     best = nearest_code({code: gains[code] for code in candidates})
-    return TrimResult(best, gains[best], _error_pct(gains[best]), readings, gains)
+    residual = _error_pct(gains[best])
+    if not abs(residual) <= TRIMMED_ERROR_PCT:
+        raise TrimError(
+            f"code {best}: gain {gains[best]:.4f} leaves {residual:+.3f} % of gain error, "
+            f"above {TRIMMED_ERROR_PCT:g} % after trim")
+    return TrimResult(best, gains[best], residual, readings, gains)
 
 
 def _error_pct(gain):

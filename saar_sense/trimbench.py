@@ -59,7 +59,7 @@ def main():
         v5, v25 = reading(result.code, folder, vcm=vcm)
         error = error_pct(v5, v25, noise=SIMULATION_NOISE)
     except TrimError as error:
-        sys.exit(f"trim refused a reading: {error}")
+        sys.exit(f"trim refused the part: {error}")
     print(f"code = {result.code}")
     print(f"gain_trimmed = {result.gain:.7g}")
     print(f"residual_pct = {abs(result.residual_pct):.6g}")
