@@ -12,12 +12,4 @@ xnc ina phb outb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xpc ina ph outb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnd inb phb outa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd inb ph outa vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire loads
-cw_ph ph vss 20f
-cw_phb phb vss 20f
-cw_ina ina vss 5f
-cw_inb inb vss 5f
-cw_outa outa vss 5f
-cw_outb outb vss 5f
 .ends chopper
