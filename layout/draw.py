@@ -151,7 +151,7 @@ def mos(c, x, y, kind, w, l, nf=1, join=True, flip=False):
         middle = (bar_x0 + bar_x1) / 2
         bar_x0, bar_x1 = middle - 0.2, middle + 0.2
     box("poly", bar_x0, bar, bar_x1, bar + 0.33)
-    cuts("licon", bar_x0 + 0.05, bar + 0.08, bar_x1 - 0.05, bar + 0.25)
+    cuts("licon", bar_x0 + 0.08, bar + 0.08, bar_x1 - 0.08, bar + 0.25)
     box("npc", bar_x0 - 0.05, bar - 0.02, bar_x1 + 0.05, bar + 0.35)
     box("li", bar_x0, bar + 0.08, bar_x1, bar + 0.25)
     cuts("mcon", bar_x0 + 0.06, bar + 0.08, bar_x1 - 0.06, bar + 0.25)
@@ -222,7 +222,9 @@ def resistor(c, x, y, w, l):
     return heads
 
 
-def resistor_rpm(c, x0, y0, x1, y1):
+def resistor_marks(c, x0, y0, x1, y1):
+    """Resistor implant and marker over strips whose bodies span (x0, y0) to (x1, y1)."""
+    c.box("psdm", x0 - 0.11, y0 - 2.19, x1 + 0.11, y1 + 2.19)
     c.box("rpm", x0 - 0.2, y0 - 2.28, x1 + 0.2, y1 + 2.28)
 
 
