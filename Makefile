@@ -1,13 +1,15 @@
 CONFIG := signoff/saar_sense.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := chopper aux_ota ripple_integrator aux_path
 CORNER ?= tt_1v80_27
 SEED ?= 7
 CHANNEL_BENCHES := chop transfer trim psrr bandwidth range supply stability startup noise swing
 
-.PHONY: all sim trim test pytest signoff pending layout model-mc datasheet clean
+.PHONY: all sim trim test pytest signoff pending layout gds picture model-mc datasheet clean
 
 all: test
 
-sim:
+sim: gds
 	@mkdir -p build
 	@for bench in $(CHANNEL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim_$$bench.log 2>&1 \
@@ -19,11 +21,21 @@ trim:
 	@mkdir -p build/trim
 	@printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n.option seed=$(SEED)\n.temp 27\n.param vdd=1.8\n' > build/trim/header.spice
 	@cat spice/gain_network.spice spice/bias.spice spice/clock_driver.spice spice/chopper.spice spice/aux_ota.spice \
-		spice/ripple_integrator.spice spice/correction_stage.spice spice/main_stage.spice spice/output_stage.spice > build/trim/cells.spice
+		spice/ripple_integrator.spice spice/correction_stage.spice spice/main_stage.spice spice/output_stage.spice spice/aux_path.spice > build/trim/cells.spice
 	SIGNOFF_HEADER=$$PWD/build/trim/header.spice SIGNOFF_NETLIST=$$PWD/build/trim/cells.spice SIGNOFF_DIR=build/trim \
 		SIGNOFF_VCM=0 python3 -m saar_sense.trimbench
 
-test: pytest signoff pending
+gds:
+	$(PYTHON_EXE) layout/draw.py build/layout
+
+layout: gds
+	signoff run signoff/aux_path.toml --only drc,lvs
+	signoff extract signoff/aux_path.toml $(DRAWN)
+
+picture: gds
+	$(PYTHON_EXE) layout/picture.py build/layout/aux_path.gds doc/aux_path.png
+
+test: pytest gds signoff pending
 
 pytest:
 	python3 -m pytest -q tests
@@ -39,7 +51,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-layout model-mc datasheet:
+model-mc datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

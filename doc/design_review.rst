@@ -179,3 +179,35 @@ was eased.
        test_old_noise_figure_refuses_most_good_parts and
        test_noisy_part_with_a_garbled_reading_is_refused; make model-mc (not
        built yet)
+   * - L2
+     - A reading summed from the moment the input settles at the tester
+       still holds the tail of the output step. A 0.4 V step with a 1.6 us
+       time constant leaves 0.63 mV of missing area in a 1 ms sum, so the
+       difference reads 0.32 % low.
+     - costs a row
+     - Each reading of the on-chip state machine discards 64 samples (32 us)
+       after the input or the code changes.
+     - the state machine's bench with a channel model that settles with the
+       loop's time constant (the state machine is not built yet)
+   * - L4
+     - Only the leaf cells were to be drawn and checked, so the wiring
+       between them (aux gate lines, aux outputs, both phase lines) was never
+       drawn or compared. An output chopper with its phases swapped passes
+       the DRC and LVS of every leaf, while on silicon the offset loop turns
+       positive.
+     - blocks the design
+     - The drawn block is the cell aux_path, which holds the two choppers,
+       aux_ota and ripple_integrator placed and wired. opamp instantiates it,
+       and every channel bench simulates its extraction.
+     - DRC and LVS of aux_path in signoff/aux_path.toml; the planted layout
+       fault output_chopper_phases_swapped
+   * - L5
+     - A state machine that reads the middle code a second time, where
+       trim_code keeps its first reading, disagrees with trim_code in about a
+       quarter of the trims, because the two readings of the typical part lie
+       14 uV apart.
+     - costs a row
+     - The middle code keeps its first reading. Only codes within 0 to 31
+       that are not read yet are read.
+     - the state machine's bench against trim_code on the same readings (the
+       state machine is not built yet)

@@ -33,6 +33,7 @@ class Cell:
     def __init__(self, name):
         self.cell = layout.create_cell(name)
         self.name = name
+        self.pins = {}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -55,6 +56,7 @@ class Cell:
     def label(self, layer, x, y, text):
         index = layout.layer(*LAYERS[layer + "_label"])
         self.cell.shapes(index).insert(db.DText(text, snap(x), snap(y)))
+        self.pins.setdefault(text, (layer, snap(x), snap(y)))
 
     def place(self, other, x, y, mirror_x=False, mirror_y=False):
         if mirror_x and mirror_y:
@@ -94,6 +96,13 @@ def stack(c, x, y, top):
         via2(c, x, y)
     if top >= 4:
         via3(c, x, y)
+
+
+def wire(c, layer, points, width):
+    """Manhattan wire through points, with square ends of half its width."""
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        c.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
 
 def li_met1(c, x0, y0, x1, y1):
@@ -296,18 +305,529 @@ def aux_ota():
     return c
 
 
+def integrator_track(c, y, x0, x1):
+    return c.box("met2", x0, y - 0.2, x1, y + 0.2)
+
+
+def integrator_riser(c, x, y0, y1):
+    return c.box("met1", x - 0.15, min(y0, y1), x + 0.15, max(y0, y1))
+
+
+def integrator_centre(shape):
+    return (shape[0] + shape[2]) / 2
+
+
+def integrator_join(c, first, second):
+    """met1 across two resistor heads at the same height."""
+    c.box("met1", first[0], max(first[1], second[1]), second[2], min(first[3], second[3]))
+
+
 def ripple_integrator():
     c = Cell("ripple_integrator")
+    width = 180.0
+    ax = 3.6
+    gap = 2.0
+    lines = {net: width - 0.6 - 0.8 * k for k, net in enumerate(("outp", "outn", "nb", "refd", "cm_dump", "cmo"))}
+    reach = {net: [] for net in lines}
+
+    # nmos: sinks in two abba rows around a substrate tap, diodes to their right
+    # The sink rows are split around the tap because LU.2 wants every n diffusion within 15 um of a p tap.
+    y_n = 2.2
+    sink = mos(c, ax, y_n, "nfet", 60, 20, nf=4, join=False, flip=True)
+    y_tap = sink.box[3] + 0.4
+    tap(c, ax, y_tap, sink.box[2], y_tap + 0.42, "p")
+    control = mos(c, ax, y_tap + 0.82, "nfet_lvt", 40, 20, nf=4, join=False)
+    x = sink.box[2] + gap
+    d1 = mos(c, x, y_n, "nfet_lvt", 20, 20)
+    d2 = mos(c, d1.box[2] - SD, y_n, "nfet_lvt", 20, 20)
+    c.box("npc", d1.gate[0] - 0.05, d1.gate[1] - 0.07, d2.gate[2] + 0.05, d1.gate[3] + 0.07)
+    y_diode_tap = d1.gate[3] + 0.465
+    tap(c, d1.box[0], y_diode_tap, d2.box[2] + gap / 2, y_diode_tap + 0.42, "p")
+    x = d2.box[2] + gap
+    b2 = mos(c, x, y_n, "nfet", 10, 20)
+    x = b2.box[2] + gap
+    rd = mos(c, x, y_n, "nfet", 4, 16)
+
+    # sources and substrate taps to vss
+    for column in (sink.columns[1], sink.columns[3]):
+        c.box("met1", column[0], column[3], column[2], y_tap + 0.2)
+    for column in (control.columns[1], control.columns[3]):
+        c.box("met1", column[0], y_tap + 0.2, column[2], column[1])
+    for column in (d1.columns[1], b2.columns[0], rd.columns[0]):
+        c.box("met1", column[0], 0.8, column[2], column[1])
+    x_vss = 2.0
+    integrator_riser(c, x_vss, 0.8, y_tap + 0.42)
+    c.box("met1", x_vss - 0.15, y_tap + 0.015, ax + 0.5, y_tap + 0.405)
+    integrator_riser(c, d2.box[2] + gap / 2, 0.8, y_diode_tap + 0.42)
+
+    # diodes: drain column up and across to the gate bar
+    for device, column in ((b2, b2.columns[1]), (d1, d1.columns[0]), (d2, d2.columns[1]), (rd, rd.columns[1])):
+        c.box("met1", column[0], column[3], column[2], device.gate[3])
+        c.box("met1", min(column[0], device.gate[2] - 0.3), device.gate[1],
+              max(column[2], device.gate[0] + 0.3), device.gate[3])
+
+    # bottom pins
+    x_cmi = sink.box[2] + gap / 2
+    x_cmo = lines["cmo"] - 1.9
+    x_ib = 0.6
+    for net, xp in (("ib", x_ib), ("cmi", x_cmi), ("cmo", x_cmo)):
+        c.box("met2", xp - 0.3, 0, xp + 0.3, 1.31)
+        c.label("met2", xp, 0.3, net)
+        via1(c, xp, 1.15)
+    integrator_riser(c, x_cmi, 1.0, control.gate[3])
+    c.box("met1", control.gate[2] - 0.3, control.gate[1], x_cmi + 0.15, control.gate[3])
+
+    # nmos tracks to the right-hand lines
+    x_nb = ax - 0.6
+    nmos_tracks = [("refd", y_n + 1.0, [rd.columns[1]]), ("cmo", y_n + 1.8, [d2.columns[1]]),
+                   ("cm_dump", y_n + 2.6, [d1.columns[0]]), ("outp", y_n + 3.4, [sink.columns[2]]),
+                   ("outn", y_n + 4.2, [sink.columns[0], sink.columns[4]]), ("nb", y_n + 5.0, [b2.columns[1]]),
+                   ("outp", control.box[3] - 3.4, [control.columns[2]]),
+                   ("outn", control.box[3] - 2.4, [control.columns[0], control.columns[4]])]
+    for net, y, columns in nmos_tracks:
+        xs = [integrator_centre(column) for column in columns]
+        if net == "nb":
+            xs.append(x_nb)
+        if net == "cmo":
+            xs.append(x_cmo)
+        for xc in xs:
+            via1(c, xc, y)
+        integrator_track(c, y, min(xs) - 0.16, lines[net] + 0.16)
+        reach[net].append(y)
+    integrator_riser(c, x_cmo, 1.0, y_n + 1.8)
+    integrator_riser(c, x_nb, sink.gate[1], y_n + 5.0)
+    c.box("met1", x_nb - 0.15, sink.gate[1], sink.gate[0] + 0.3, sink.gate[3])
+
+    # cm3: units 31.5 um square in two rows, a b b a over b a a b, all drawn the same way
+    side, pitch_x, pitch_y = 31.5, 34.6, 33.1
+    lower_tracks = [control.gate[3] + 1.05 + 0.8 * k for k in range(4)][::-1]
+    ay = lower_tracks[0] + 1.7
+    capm_top = ay + pitch_y + side
+    upper_tracks = [capm_top + 1.7 + 0.8 * k for k in range(4)]
+    x_inp, x_inn = 1.6, 2.4
+    array_right = ax + 3 * pitch_x + side + 1.66
+    x_null = {"null_a": array_right + 1.0, "null_b": array_right + 1.8}
+    order = {0: "BAAB", 1: "ABBA"}
+    nets = {"A": ("inn", "null_a"), "B": ("inp", "null_b")}
+    upper = {"inn": upper_tracks[0], "inp": upper_tracks[1], "null_a": upper_tracks[2], "null_b": upper_tracks[3]}
+    lower = {"inp": lower_tracks[0], "inn": lower_tracks[1], "null_b": lower_tracks[2], "null_a": lower_tracks[3]}
+    taps = {}
+    for row in (0, 1):
+        tracks = upper if row else lower
+        for column, name in enumerate(order[row]):
+            x, y = ax + column * pitch_x, ay + row * pitch_y
+            mim(c, x, y, side, side)
+            top_net, bottom_net = nets[name]
+            # top plate out on met4, bottom plate on met3, away from the other row
+            xt, xb = x + side / 2, x + side + 1.18
+            yt, yb = tracks[top_net], tracks[bottom_net]
+            if row:
+                c.box("met4", xt - 0.5, y + side - 0.195, xt + 0.5, yt + 0.25)
+                c.box("met3", xb - 0.48, y + side + 0.2, xb + 0.48, yb + 0.25)
+            else:
+                c.box("met4", xt - 0.5, yt - 0.25, xt + 0.5, y + 0.195)
+                c.box("met3", xb - 0.48, yb - 0.25, xb + 0.48, y - 0.2)
+            via3(c, xt, yt)
+            via2(c, xt, yt)
+            via2(c, xb, yb)
+            taps.setdefault((row, top_net), []).append(xt)
+            taps.setdefault((row, bottom_net), []).append(xb)
+
+    # cm3 tracks, inputs to the left and nulling nodes to the right
+    for row in (0, 1):
+        tracks = upper if row else lower
+        for net, y in tracks.items():
+            xs = taps[(row, net)]
+            if net.startswith("in"):
+                line = x_inp if net == "inp" else x_inn
+                integrator_track(c, y, line - 0.2, max(xs) + 0.25)
+            else:
+                line = x_null[net]
+                integrator_track(c, y, min(xs) - 0.25, line + 0.2)
+            via1(c, line, y)
+    for net, line in (("inp", x_inp), ("inn", x_inn)):
+        integrator_riser(c, line, lower[net] - 0.2, upper[net] + 0.2)
+    for net, line in x_null.items():
+        integrator_riser(c, line, lower[net] - 0.2, upper[net] + 0.2)
+
+    # input pair: abba units of two fingers, gates down to the cm3 tracks
+    y_pcas = upper_tracks[-1] + 0.8
+    y_p = y_pcas + 1.2
+    y_drain = {"A": y_p + 3.0, "B": y_p + 3.8}
+    y_out = {"outn": y_p + 4.6, "outp": y_p + 5.4}
+    y_tail = y_p + 12.96
+    drains = {"A": [], "B": []}
+    x = ax
+    for name in "ABBA" * 4:
+        unit = mos(c, x, y_p, "pfet_lvt", 25, 2, nf=2, join=False, flip=True)
+        xg = integrator_centre(unit.gate)
+        y = upper["inp" if name == "A" else "inn"]
+        integrator_riser(c, xg, y, unit.gate[3])
+        via1(c, xg, y)
+        for column in (unit.columns[0], unit.columns[2]):
+            c.box("met1", column[0], column[3], column[2], y_tail)
+        xd = integrator_centre(unit.columns[1])
+        via1(c, xd, y_drain[name])
+        drains[name].append(xd)
+        x = unit.box[2] - SD
+    pair_right = x + SD
+    c.box("npc", ax + SD - 0.05, y_p - 0.505, pair_right - SD + 0.05, y_p - 0.135)
+    c.box("met1", ax, y_tail - 0.16, pair_right, y_tail + 0.16)
+
+    # cascodes side by side
+    x = pair_right + 1.0
+    outputs = {}
+    for name, net in (("A", "outn"), ("B", "outp")):
+        cascode = mos(c, x, y_p, "pfet_lvt", 50, 0.5, nf=4, join=False, flip=True)
+        for column in cascode.columns[0::2]:
+            via1(c, integrator_centre(column), y_drain[name])
+            drains[name].append(integrator_centre(column))
+        outputs[net] = [integrator_centre(column) for column in cascode.columns[1::2]]
+        for xo in outputs[net]:
+            via1(c, xo, y_out[net])
+        xg = integrator_centre(cascode.gate)
+        integrator_riser(c, xg, y_pcas, cascode.gate[3])
+        via1(c, xg, y_pcas)
+        outputs.setdefault("pcas", []).append(xg)
+        x = cascode.box[2] + 1.0
+    for name, xs in drains.items():
+        integrator_track(c, y_drain[name], min(xs) - 0.16, max(xs) + 0.16)
+    for net in ("outn", "outp"):
+        integrator_track(c, y_out[net], min(outputs[net]) - 0.16, lines[net] + 0.16)
+        reach[net].append(y_out[net])
+
+    # pmos bias row under the vdd rail, gates on ib
+    y_b = y_p + 14.7
+    height = math.ceil((y_b + 9.6) * 100) / 100
+    middle = height / 2
+    x = ax
+    row = []
+    for net, fingers in (("tail", 10), ("ib", 5), ("refd", 3), ("nb", 1),
+                         ("cm_s1", 1), ("cm_s2", 1), ("cm_s3", 1), ("cm_s4", 1)):
+        device = mos(c, x, y_b, "pfet", 8 * fingers, 4, nf=fingers, flip=True)
+        if fingers == 1:
+            c.box("met1", device.columns[0][0], device.columns[0][3], device.columns[0][2], y_b + 8.3)
+            via1(c, integrator_centre(device.columns[1]), y_b + 4)
+        row.append((net, device))
+        x = device.box[2] + 1.0
+    row_right = x - 1.0
+    c.box("met1", ax, y_b + 8.3, row_right + 0.6, height)
+    c.box("met1", row[0][1].gate[0], row[0][1].gate[1], row[-1][1].gate[2], row[0][1].gate[3])
+    y_bar = (row[0][1].gate[1] + row[0][1].gate[3]) / 2
+
+    # n tap between the pair and the bias row, tied up to the rail (LU.3 reach over the pair)
+    tap(c, ax, y_p + 13.45, row_right + 0.6, y_p + 13.87, "n")
+    integrator_riser(c, row_right + 0.45, y_p + 13.6, y_b + 8.4)
+    c.box("nwell", ax - 0.4, y_p - 0.18, row_right + 1.0, height)
+
+    # bias drains: tail onto the pair, ib onto the gates, the rest to tracks
+    bias_tracks = {"refd": y_p + 7.0, "nb": y_p + 7.8, "cm_s1": y_p + 8.6, "cm_s2": y_p + 9.4,
+                   "cm_s3": y_p + 10.2, "cm_s4": y_p + 11.0}
+    ends = {}
+    for net, device in row:
+        xs = [integrator_centre(column) for column in device.columns[1::2]]
+        if net != "tail":
+            xs = xs[:1]
+        y = {"tail": y_tail, "ib": y_bar}.get(net, bias_tracks.get(net))
+        for xd in xs:
+            c.box("met2", xd - 0.16, y, xd + 0.16, y_b + 4)
+            if net in ("tail", "ib"):
+                via1(c, xd, y)
+        ends[net] = xs[0]
+    integrator_riser(c, x_ib, 1.0, y_bar + 0.115)
+    c.box("met1", x_ib - 0.15, row[0][1].gate[1], row[0][1].gate[0] + 0.3, row[0][1].gate[3])
+
+    # resistors: nulling pair beside cm3, divider and degeneration strips in one array
+    x_rn = array_right + 3.0
+    y_rn = (ay + capm_top) / 2 - 23
+    nulling = {}
+    for k, net in enumerate(("null_a", "null_b")):
+        nulling[net] = resistor(c, x_rn + 2.0 * k, y_rn, 1.41, 46)
+    resistor_marks(c, x_rn, y_rn, x_rn + 3.41, y_rn + 46)
+    x_block = x_rn + 4.8
+    y_rt = y_pcas - 5.0
+    groups = {}
+    count = 0
+    for name, strips, length, entry in (("xr3", 10, 45, 0), ("xr2", 1, 50, 1), ("xr1", 6, 47.5, 1),
+                                        ("xrd1", 6, 50, 1), ("xrd2", 6, 50, 1)):
+        group = [resistor(c, x_block + 0.83 * (count + k), y_rt - length, 0.35, length) for k in range(strips)]
+        for k in range(strips - 1):
+            end = (k + 1 + entry) % 2
+            integrator_join(c, group[k][end], group[k + 1][end])
+        groups[name] = group
+        count += strips
+    block_right = x_block + 0.83 * (count - 1) + 0.35
+    resistor_marks(c, x_block, y_rt - 50, block_right, y_rt)
+
+    # divider ends: ref joins xr2 and xr1 at the top, pcas meets xr3 at the bottom
+    xr1, xr2, xr3 = groups["xr1"], groups["xr2"], groups["xr3"]
+    integrator_join(c, xr2[0][1], xr1[0][1])
+    pcas_heads = [xr3[-1][0], xr2[0][0]]
+    pcas_vias = [(integrator_centre(head), head[3] - 0.4) for head in pcas_heads]
+    for xv, yv in pcas_vias:
+        via1(c, xv, yv)
+    c.box("met2", pcas_vias[0][0] - 0.16, min(v[1] for v in pcas_vias) - 0.16,
+          pcas_vias[1][0] + 0.16, max(v[1] for v in pcas_vias) + 0.16)
+    x_pcas = pcas_vias[0][0]
+    c.box("met2", x_pcas - 0.16, pcas_vias[0][1], x_pcas + 0.16, y_pcas)
+    integrator_track(c, y_pcas, min(outputs["pcas"]) - 0.16, x_pcas + 0.16)
+    x_ref = integrator_centre(xr1[0][1])
+    y_ref = xr1[0][1][3] - 0.4
+    via1(c, x_ref, y_ref)
+    refd_head = xr1[-1][1]
+    via1(c, integrator_centre(refd_head), y_ref)
+    integrator_track(c, y_ref, integrator_centre(refd_head) - 0.16, lines["refd"] + 0.16)
+    reach["refd"].append(y_ref)
+
+    # xcr below the strips, bottom plate to vss on its left
+    x_c = x_ref - 5
+    y_c = control.box[3] + 1.6
+    mim(c, x_c, y_c, 10, 10)
+    x_tie = x_c - 1.2
+    c.box("met3", x_tie - 0.25, y_c + 0.2, x_c, y_c + 1.8)
+    stack(c, x_tie, y_c + 1.0, 3)
+    y_island = y_c + 11.7
+    c.box("met4", x_ref - 0.5, y_c + 9.805, x_ref + 0.5, y_island + 0.25)
+    via3(c, x_ref, y_island)
+    via2(c, x_ref, y_island)
+    c.box("met2", x_ref - 0.16, y_island, x_ref + 0.16, y_ref)
+
+    # vss up to the xcr plate and the foot of xr3
+    vss_head = xr3[0][0]
+    y_jog = min(head[0][1] for head in xr2 + groups["xrd1"]) - 0.5
+    integrator_riser(c, x_tie, 0.8, y_jog + 0.15)
+    c.box("met1", integrator_centre(vss_head) - 0.15, y_jog - 0.15, x_tie + 0.15, y_jog + 0.15)
+    integrator_riser(c, integrator_centre(vss_head), y_jog - 0.15, vss_head[1] + 0.3)
+
+    # nulling resistors: bottom heads to the null lines, top heads across to the outputs
+    for k, net in enumerate(("null_a", "null_b")):
+        head = nulling[net][0]
+        y = head[1] + 0.5 + 0.9 * k
+        via1(c, integrator_centre(head), y)
+        integrator_track(c, y, x_null[net] - 0.16, integrator_centre(head) + 0.16)
+        via1(c, x_null[net], y)
+    x_turn = block_right + 0.6
+    for k, net in enumerate(("outp", "outn")):
+        head = nulling["null_a" if net == "outp" else "null_b"][1]
+        y = head[1] + 1.0 + 2.0 * (1 - k)
+        c.box("met1", head[0], head[1], head[2], y + 0.15)
+        c.box("met1", head[0], y - 0.15, x_turn + 0.16, y + 0.15)
+        via1(c, x_turn, y)
+        integrator_track(c, y, x_turn - 0.16, lines[net] + 0.16)
+        reach[net].append(y)
+
+    # common-mode sensing: four small wells in the order xms1 xms2 xms4 xms3
+    y_s = y_p + 12.5
+    x_first = x_ref - 7.145
+    wells = {}
+    for k, (net, gate, drain) in enumerate((("cm_s1", "outp", "cm_dump"), ("cm_s2", "ref", "cmo"),
+                                            ("cm_s4", "ref", "cmo"), ("cm_s3", "outn", "cm_dump"))):
+        xw = x_first + 4.0 * k
+        tap(c, xw, y_s, xw + 0.29, y_s + 4, "n")
+        sense = mos(c, xw + 0.71, y_s, "pfet_lvt", 4, 1, flip=True)
+        c.box("met1", xw + 0.2, y_s + 1.0, xw + 0.8, y_s + 3.0)
+        c.box("nwell", xw - 0.18, y_s - 0.18, xw + 2.47, y_s + 4.18)
+        wells[net] = (xw + 0.145, sense, gate, drain)
+
+    # sensing connections
+    drain_tracks = {"cm_dump": y_p + 17.5, "cmo": y_p + 18.3}
+    drain_xs = {"cm_dump": [], "cmo": []}
+    source_xs = {}
+    ref_gates = []
+    y_ref_gate = y_s - 0.32
+    for net, (xt, sense, gate, drain) in wells.items():
+        y = bias_tracks[net]
+        integrator_riser(c, xt, y, y_s + 0.5)
+        via1(c, xt, y)
+        source_xs[net] = [xt]
+        xg = integrator_centre(sense.gate)
+        if gate == "ref":
+            via1(c, xg, y_ref_gate)
+            ref_gates.append(xg)
+        else:
+            integrator_riser(c, xg, y_out[gate], sense.gate[3])
+            via1(c, xg, y_out[gate])
+        xd = integrator_centre(sense.columns[1])
+        integrator_riser(c, xd, sense.columns[1][3] - 0.5, drain_tracks[drain])
+        via1(c, xd, drain_tracks[drain])
+        drain_xs[drain].append(xd)
+    c.box("met2", min(ref_gates) - 0.16, y_ref_gate - 0.16, max(ref_gates) + 0.16, y_ref_gate + 0.16)
+    integrator_riser(c, x_ref, y_ref, y_ref_gate)
+    via1(c, x_ref, y_ref_gate)
+    for net, xs in drain_xs.items():
+        integrator_track(c, drain_tracks[net], min(xs) - 0.16, lines[net] + 0.16)
+        reach[net].append(drain_tracks[net])
+
+    # degeneration resistor ends up to the cm_s tracks
+    xrd1, xrd2 = groups["xrd1"], groups["xrd2"]
+    for net, head in (("cm_s1", xrd1[0][1]), ("cm_s2", xrd1[-1][1]), ("cm_s3", xrd2[0][1]), ("cm_s4", xrd2[-1][1])):
+        xh = integrator_centre(head)
+        integrator_riser(c, xh, head[3] - 0.5, bias_tracks[net])
+        via1(c, xh, bias_tracks[net])
+        source_xs[net].append(xh)
+    for net, xs in source_xs.items():
+        integrator_track(c, bias_tracks[net], ends[net] - 0.16, max(xs) + 0.16)
+    for net in ("refd", "nb"):
+        integrator_track(c, bias_tracks[net], ends[net] - 0.16, lines[net] + 0.16)
+        reach[net].append(bias_tracks[net])
+
+    # input pins on the left, output pins on the right
+    for net, y in (("inp", middle + 0.45), ("inn", middle - 0.45)):
+        line = x_inp if net == "inp" else x_inn
+        c.box("met2", 0, y - 0.3, 0.6, y + 0.3)
+        c.box("met2", 0, y - 0.2, line, y + 0.2)
+        via1(c, line, y)
+        c.label("met2", 0.3, y, net)
+    for net, y in (("outp", middle + 0.45), ("outn", middle - 0.45)):
+        c.box("met2", width - 0.6, y - 0.3, width, y + 0.3)
+        c.box("met2", lines[net], y - 0.2, width, y + 0.2)
+        c.label("met2", width - 0.3, y, net)
+        reach[net].append(y)
+
+    # right-hand lines
+    for net, ys in reach.items():
+        for y in ys:
+            via1(c, lines[net], y)
+        integrator_riser(c, lines[net], min(ys) - 0.16, max(ys) + 0.16)
+
+    # supply rails
+    tap(c, 0.2, 0.2, width - 0.2, 0.62, "p")
+    c.box("met1", 0, 0, width, 0.8)
+    c.label("met1", width / 2, 0.4, "vss")
+    c.box("nwell", 0, height - 1.0, width, height)
+    tap(c, 0.2, height - 0.62, width - 0.2, height - 0.2, "n")
+    c.box("met1", 0, height - 0.8, width, height)
+    c.label("met1", width / 2, height - 0.4, "vdd")
     return c
 
 
-CELLS = {"chopper": chopper, "aux_ota": aux_ota, "ripple_integrator": ripple_integrator}
+def aux_path():
+    c = Cell("aux_path")
+    chop, ota, integrator = build("chopper"), build("aux_ota"), build("ripple_integrator")
+    ota_w, ota_h = ota.cell.dbbox().right, ota.cell.dbbox().top
+    int_w, int_h = integrator.cell.dbbox().right, integrator.cell.dbbox().top
+    chop_w = chop.cell.dbbox().right
+    gap, left, floor = 4.0, 8.0, 5.0
+
+    def pin_y(cell, name):
+        return cell.pins[name][2]
+
+    # one centre line through both choppers and the signal pins of both leaves
+    ota_mid = (pin_y(ota, "inp") + pin_y(ota, "inn")) / 2
+    int_mid = (pin_y(integrator, "inp") + pin_y(integrator, "inn")) / 2
+    centre = max(floor + ota_mid, floor + int_mid, floor + 3.95)
+    chop_y = centre - 3.95
+    ota_x, ota_y = left + chop_w + gap, centre - ota_mid
+    mirror_x = ota_x + ota_w + gap + chop_w
+    int_x, int_y = mirror_x + gap, centre - int_mid
+    c.place(chop, left, chop_y)
+    c.place(ota, ota_x, ota_y)
+    c.place(chop, mirror_x, chop_y, mirror_x=True)
+    c.place(integrator, int_x, int_y)
+    width = int_x + int_w
+    top = max(ota_y + ota_h, int_y + int_h) + 1.0
+
+    def at(cell_x, local_x, mirrored=False):
+        return cell_x - local_x if mirrored else cell_x + local_x
+
+    def riser(x, y, last):
+        """via stack from a met2 track up to last (3 or 4)"""
+        via2(c, x, y)
+        if last == 4:
+            via3(c, x, y)
+
+    def jogged(layer, start, end, turn_x, clear_y):
+        """start at a chopper track, leave it at clear_y, turn at turn_x, end at a leaf pin"""
+        wire(c, layer, [start, (start[0], clear_y), (turn_x, clear_y), (turn_x, end[1]), end], 0.4)
+
+    # input chopper into the aux inputs, inp upper, inn lower
+    ota_inp, ota_inn = ota_y + pin_y(ota, "inp"), ota_y + pin_y(ota, "inn")
+    for local, track, pin, clear, turn in ((5.2, 3.7, ota_inp, max(ota_inp, chop_y + 5.0), ota_x - 1.2),
+                                           (7.2, 4.2, ota_inn, min(ota_inn, chop_y + 2.9), ota_x - 2.2)):
+        start = (at(left, local), chop_y + track)
+        riser(*start, 3)
+        jogged("met3", start, (ota_x + 0.25, pin), turn, clear)
+        via2(c, ota_x + 0.25, pin)
+
+    # aux outputs into the output chopper, outp to its ina, outn to its inb
+    ota_outp, ota_outn = ota_y + pin_y(ota, "outp"), ota_y + pin_y(ota, "outn")
+    for local, pin, clear, turn in ((1.5, ota_outp, max(ota_outp, chop_y + 5.0), ota_x + ota_w + 1.2),
+                                    (6.0, ota_outn, min(ota_outn, chop_y + 1.9), ota_x + ota_w + 2.2)):
+        start = (at(mirror_x, local, True), chop_y + 3.2)
+        riser(*start, 3)
+        jogged("met3", start, (ota_x + ota_w - 0.25, pin), turn, clear)
+        via2(c, ota_x + ota_w - 0.25, pin)
+
+    # output chopper into the integrator, on met4 over the chopper
+    int_inp, int_inn = int_y + pin_y(integrator, "inp"), int_y + pin_y(integrator, "inn")
+    for local, track, pin, clear, turn, net in (
+            (4.0, 3.7, int_inp, max(int_inp, chop_y + 5.2), int_x - 1.2, "int_inp"),
+            (7.0, 4.2, int_inn, min(int_inn, chop_y + 2.7), int_x - 2.2, "int_inn")):
+        start = (at(mirror_x, local, True), chop_y + track)
+        riser(*start, 4)
+        jogged("met4", start, (int_x + 0.25, pin), turn, clear)
+        via3(c, int_x + 0.25, pin)
+        via2(c, int_x + 0.25, pin)
+        c.label("met4", turn, clear, net)
+
+    # path inputs out to the left edge on met4
+    for local, net, y in ((1.6, "inp", chop_y + 3.2), (6.0, "inn", chop_y - 1.5)):
+        start = (at(left, local), chop_y + 3.2)
+        riser(*start, 4)
+        wire(c, "met4", [start, (start[0], y), (0.25, y)], 0.4)
+        c.label("met4", 0.25, y, net)
+
+    # phase lines, mirror images under the aux_ota
+    for local, net, y in ((0.2, "ph", 2.0), (1.3, "phb", 2.9)):
+        track = 0.9 if net == "ph" else 1.45
+        for x in (at(left, local), at(mirror_x, local, True)):
+            riser(x, chop_y + track, 3)
+            wire(c, "met3", [(x, chop_y + track), (x, y)], 0.4)
+        wire(c, "met3", [(at(left, local), y), (at(mirror_x, local, True), y)], 0.4)
+        c.label("met3", (at(left, local) + at(mirror_x, local, True)) / 2, y, net)
+
+    # bias and common-mode pins down to the bottom edge
+    for leaf, x0, y0, suffix in ((ota, ota_x, ota_y, "aux"), (integrator, int_x, int_y, "int")):
+        for name in ("ib", "cmo", "cmi"):
+            x = x0 + leaf.pins[name][1]
+            c.box("met2", x - 0.25, 0, x + 0.25, y0 + 0.5)
+            net = f"ib_{suffix}" if name == "ib" else f"{suffix}_{name}"
+            c.label("met2", x, 0.25, net)
+
+    # integrator outputs
+    for name in ("outp", "outn"):
+        y = int_y + pin_y(integrator, name)
+        c.box("met2", width - 0.5, y - 0.25, width, y + 0.25)
+        c.label("met2", width - 0.25, y, f"int_{name}")
+
+    # supply rails and straps to each leaf's own rails
+    c.box("met1", 0, 0, width, 1.0)
+    c.box("met1", 0, top, width, top + 1.0)
+    c.label("met1", 0.5, 0.5, "vss")
+    c.label("met1", 0.5, top + 0.5, "vdd")
+    for x, bottom, rail_top in ((left + chop_w / 2, chop_y, chop_y + 7.49),
+                                (mirror_x - chop_w / 2, chop_y, chop_y + 7.49),
+                                (ota_x + 1.0, ota_y, ota_y + ota_h), (ota_x + ota_w - 1.0, ota_y, ota_y + ota_h),
+                                (int_x + 1.0, int_y, int_y + int_h), (int_x + int_w - 1.0, int_y, int_y + int_h)):
+        c.box("met1", x - 0.5, 0.5, x + 0.5, bottom + 0.29)
+        c.box("met1", x - 0.5, rail_top - 0.29, x + 0.5, top + 0.5)
+    return c
+
+
+CELLS = {"chopper": chopper, "aux_ota": aux_ota, "ripple_integrator": ripple_integrator, "aux_path": aux_path}
+built = {}
+
+
+def build(name):
+    if name not in built:
+        built[name] = CELLS[name]()
+    return built[name]
 
 
 def main(out, names):
     out.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
-        CELLS[name]().cell.write(str(out / f"{name}.gds"))
+        build(name).cell.write(str(out / f"{name}.gds"))
 
 
 if __name__ == "__main__":

@@ -75,27 +75,4 @@ xms4 cmo ref cm_s4 cm_s4 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.1
 xmd1 cm_dump cm_dump vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmd2 cmo cmo vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * lvt diodes sit low enough for the sensing device whose gate is at the 0.25 V edge; 2 uA at balance, 1:1 into the control sinks
-
-* wire loads
-cw_ib ib vss 5f
-cw_nb nb vss 5f
-cw_refd refd vss 5f
-cw_ref ref vss 5f
-cw_pcas pcas vss 5f
-cw_tail tail vss 5f
-cw_inp inp vss 5f
-cw_inn inn vss 5f
-cw_drain_a drain_a vss 2f
-cw_drain_b drain_b vss 2f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_null_a null_a vss 2f
-cw_null_b null_b vss 2f
-cw_cm_s1 cm_s1 vss 2f
-cw_cm_s2 cm_s2 vss 2f
-cw_cm_s3 cm_s3 vss 2f
-cw_cm_s4 cm_s4 vss 2f
-cw_cm_dump cm_dump vss 2f
-cw_cmo cmo vss 5f
-cw_cmi cmi vss 5f
 .ends ripple_integrator
