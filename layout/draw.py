@@ -300,8 +300,406 @@ def chopper():
     return c
 
 
+def aux_ota_group(c, x, y, finger, flip):
+    """One group of the input quad: 16 fingers between two dummies, l = 1."""
+
+    def ys(v0, v1):
+        return (y + v0, y + v1) if not flip else (y + finger - v1, y + finger - v0)
+
+    def box(layer, x0, v0, x1, v1):
+        y0, y1 = ys(v0, v1)
+        return c.box(layer, x0, y0, x1, y1)
+
+    def cuts(layer, x0, v0, x1, v1):
+        y0, y1 = ys(v0, v1)
+        c.cuts(layer, x0, y0, x1, y1)
+
+    length = 18 + 19 * SD
+    box("diff", x, 0, x + length, finger)
+    box("psdm", x - IMPLANT_MARGIN, -IMPLANT_MARGIN, x + length + IMPLANT_MARGIN, finger + IMPLANT_MARGIN)
+    box("lvtn", x - 0.18, -0.18, x + length + 0.18, finger + 0.18)
+
+    # gates, one poly bar for the 16 fingers and one for each dummy
+    bar = finger + 0.155
+    gate_x = [x + SD + i * (1 + SD) for i in range(18)]
+    for gx in gate_x:
+        box("poly", gx, -0.13, gx + 1, bar)
+    box("npc", gate_x[0] - 0.05, bar - 0.02, gate_x[-1] + 1.05, bar + 0.35)
+    bars = []
+    for first, last in ((0, 0), (1, 16), (17, 17)):
+        x0, x1 = gate_x[first], gate_x[last] + 1
+        box("poly", x0, bar, x1, bar + 0.33)
+        cuts("licon", x0 + 0.08, bar + 0.08, x1 - 0.08, bar + 0.25)
+        box("li", x0, bar + 0.08, x1, bar + 0.25)
+        cuts("mcon", x0 + 0.06, bar + 0.08, x1 - 0.06, bar + 0.25)
+        bars.append(box("met1", x0, bar + 0.05, x1, bar + 0.28))
+
+    # source and drain columns
+    columns = []
+    for j in range(19):
+        cx = x + j * (1 + SD) + SD / 2
+        cuts("licon", cx - 0.085, 0.06, cx + 0.085, finger - 0.06)
+        box("li", cx - 0.085, -0.02, cx + 0.085, finger + 0.02)
+        cuts("mcon", cx - 0.085, 0.06, cx + 0.085, finger - 0.06)
+        columns.append(box("met1", cx - 0.13, 0, cx + 0.13, finger))
+
+    # sources and dummies to the tail bus beyond the diffusion
+    for j in [0] + list(range(1, 19, 2)) + [18]:
+        box("met1", columns[j][0], -0.56, columns[j][2], 0)
+    for j, finger_x in ((0, gate_x[0] + 1), (18, gate_x[-1])):
+        box("met1", columns[j][0], finger, columns[j][2], bar + 0.28)
+        box("met1", min(columns[j][0], finger_x), bar + 0.05, max(columns[j][2], finger_x), bar + 0.28)
+    return columns, bars[1]
+
+
 def aux_ota():
     c = Cell("aux_ota")
+    width, height = 126.8, 88.7
+    tracks = {}
+
+    def channel(name, **nets):
+        for net, y in nets.items():
+            tracks[name, net] = [y, math.inf, -math.inf]
+
+    def reach(name, net, x, via=True):
+        entry = tracks[name, net]
+        entry[1], entry[2] = min(entry[1], x), max(entry[2], x)
+        if via:
+            via1(c, x, entry[0])
+        return entry[0]
+
+    def drop(name, net, shape, x=None):
+        x = (shape[0] + shape[2]) / 2 if x is None else x
+        y = tracks[name, net][0]
+        c.box("met1", x - 0.13, min(y, shape[1]), x + 0.13, max(y, shape[3]))
+        reach(name, net, x)
+
+    def riser(net, x, stops, y0=None, y1=None):
+        ys = [tracks[name, net][0] for name in stops] + [y for y in (y0, y1) if y is not None]
+        for name in stops:
+            reach(name, net, x)
+        c.box("met1", x - 0.13, min(ys), x + 0.13, max(ys))
+
+    def diode(device, flip=False):
+        gate, drain = device.gate, device.columns[1]
+        if flip:
+            c.box("met1", gate[2] - 0.3, gate[1], drain[2], drain[1] + 0.3)
+        else:
+            c.box("met1", gate[2] - 0.3, drain[3] - 0.3, drain[2], gate[3])
+
+    def hop(shape, y0, y1):
+        x = (shape[0] + shape[2]) / 2
+        via1(c, x, y0)
+        c.box("met2", x - 0.16, min(y0, y1) - 0.16, x + 0.16, max(y0, y1) + 0.16)
+        return x
+
+    def strap(x, y0, y1, kind):
+        # the strip stops short of the rail to keep the two contact rows apart, and plain tap and met1 join them
+        rail = (0.3, 0.7) if kind == "p" else (height - 0.9, height - 0.4)
+        c.box("tap", x, rail[0], x + 0.29, rail[1])
+        c.box("psdm" if kind == "p" else "nsdm", x - 0.125, rail[0], x + 0.415, rail[1])
+        c.box("met1", x + 0.015, rail[0] - 0.3, x + 0.275, rail[1] + 0.3)
+        return tap(c, x, y0, x + 0.29, y1, kind)
+
+    # met2 tracks, the height of each net in each channel
+    channel("b0", nb=0.85, pb=1.35)
+    channel("divider", ref=2.0)
+    channel("c1", nb=10.6, cmi=11.1)
+    channel("t3", vss=22.5, fold_a=23.0, fold_b=23.5, cm_dump=24.0, cmo=24.5)
+    channel("re", cmo=35.8, cm_dump=36.3, cm_sb=36.8, cm_sa=37.3, vss=37.8)
+    channel("out", refd=42.45, ref=42.95, ncas=43.45, outn=43.95, outp=44.75, pcas=45.25)
+    channel("well", well=46.5)
+    channel("u", outn=49.9, outp=50.4, pb=50.9, src_a=51.4, src_b=51.9, vdd=52.4)
+    channel("u2", pb=57.6, nb=58.1)
+    channel("m", ib=65.7, vdd=66.2)
+    channel("rb", vss=66.8, pcas=67.3, refd=67.8)
+    channel("t", ib=84.4, nb=84.9, ncas=85.4, refd=85.9, cm_sa=86.4, cm_sb=86.9)
+
+    # rails
+    tap(c, 0.125, 0.125, width - 0.125, 0.415, "p")
+    c.box("met1", 0, 0, width, 0.54)
+    c.label("met1", 0.6, 0.27, "vss")
+    c.box("nwell", 0, height - 0.9, width, height)
+    tap(c, 0.18, height - 0.47, width - 0.18, height - 0.18, "n")
+    c.box("met1", 0, height - 0.6, width, height)
+    c.label("met1", 0.6, height - 0.3, "vdd")
+    rail_vdd = height - 0.6
+
+    # input quad: A B over B A, each row split by a well tap
+    # The mid-row taps keep every diffusion within 15 um of a tap (Magic LU.2 and LU.3). The dummies are
+    # shorted to the tail, so LVS drops them.
+    finger, x0, yb0 = 18.75, 2.8, 24.4
+    yb1 = yb0 + finger
+    yt0 = yb1 + 2.4
+    yt1 = yt0 + finger
+    group = 18 + 19 * SD
+    length = 2 * group + 0.89
+    rows = []
+    for y, flip in ((yb0, False), (yt0, True)):
+        rows.append([aux_ota_group(c, x, y, finger, flip) for x in (x0, x0 + group + 0.89)])
+        tap(c, x0 + group + 0.3, y, x0 + group + 0.59, y + finger, "n")
+    c.box("met1", x0 + 0.015, yb0 - 0.56, x0 + length - 0.015, yb0 - 0.3)
+    c.box("met1", x0 + 0.015, yt1 + 0.3, x0 + length - 0.015, yt1 + 0.56)
+    for group_index, j in ((0, 0), (1, 18)):
+        column = rows[0][group_index][0][j]
+        c.box("met1", column[0], yb1, column[2], yt0)
+    tap(c, x0 - 0.7, yb0, x0 - 0.41, yt1, "n")
+    tap(c, x0 + length + 0.41, yb0, x0 + length + 0.7, yt1, "n")
+    c.box("nwell", x0 - 0.88, yb0 - 0.18, x0 + length + 0.88, yt1 + 0.18)
+    reach("well", "well", x0 + length + 0.555)
+
+    # gate lines: each input reaches one bar from above and one from below
+    middle = (yb1 + yt0) / 2
+    y_inp, y_inn = middle + 0.4, middle - 0.4
+    (_, bottom_a), (_, bottom_b) = rows[0]
+    (_, top_a), (_, top_b) = rows[1]
+    centres = [(top_a[0] + top_a[2]) / 2, (top_b[0] + top_b[2]) / 2]
+    for bar, x, y in ((top_a, centres[0] - 1, y_inp), (top_b, centres[1] - 1, y_inn),
+                      (bottom_a, centres[0] + 1, y_inn), (bottom_b, centres[1] + 1, y_inp)):
+        c.box("met1", x - 0.13, min(y, bar[1]), x + 0.13, max(y, bar[3]))
+        via1(c, x, y)
+    for net, y in (("inp", y_inp), ("inn", y_inn)):
+        c.box("met2", 0, y - 0.16, centres[1] + 1.16, y + 0.16)
+        c.box("met2", 0, y - 0.25, 0.5, y + 0.25)
+        c.label("met2", 0.25, y, net)
+
+    # drains out to the fold lines at both sides
+    centre_x = x0 + length / 2
+    fold_x = {"left_outer": 1.1, "left_inner": 1.7, "right_inner": 2 * centre_x - 1.7,
+              "right_outer": 2 * centre_x - 1.1}
+    sides = ((("fold_b", "left_inner"), ("fold_a", "right_inner")),
+             (("fold_a", "left_outer"), ("fold_b", "right_outer")))
+    for row, y_row, row_sides in zip(rows, (yb0, yt0), sides):
+        y = y_row + finger / 2
+        for (columns, _), (net, side) in zip(row, row_sides):
+            xs = [(columns[j][0] + columns[j][2]) / 2 for j in range(2, 17, 2)] + [fold_x[side]]
+            for x in xs:
+                via1(c, x, y)
+            c.box("met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
+    re_fold = {"fold_a": 39.6, "fold_b": 38.8}
+    for net, side, y in (("fold_a", "left_outer", yt0 + finger / 2), ("fold_b", "left_inner", yb0 + finger / 2),
+                         ("fold_a", "right_inner", re_fold["fold_a"]), ("fold_b", "right_outer", yt0 + finger / 2)):
+        riser(net, fold_x[side], ["t3"], y1=y)
+
+    # folding sinks under the quad, substrate straps beside them
+    for k, net in enumerate(("fold_a", "fold_b")):
+        device = mos(c, centre_x - 21.38 + k * 22.18, 2.1, "nfet", 20, 20, flip=True)
+        drop("b0", "nb", device.gate)
+        drop("t3", "vss", device.columns[0])
+        drop("t3", net, device.columns[1])
+    for x in (0.2, centre_x - 0.145, centre_x + 22.045):
+        strap(x, 0.6, 22.66, "p")
+        reach("t3", "vss", x + 0.145)
+
+    # tail and bias mirror of pfet units, gates on one plate between the rows
+    units_low = ["ib", "tail", "ib", "tail", "tail", "tail", "ib", "tail", "ib"]
+    units_high = ["ib", "nb", "ncas", "refd", "refd", "refd", "cm_sa", "cm_sb"]
+    y_low, y_high = 66.6, 76.0
+    low_x = [2.265 + 5.08 * k for k in range(5)] + [28.355 + 5.08 * k for k in range(4)]
+    for x, net in zip(low_x, units_low):
+        device = mos(c, x, y_low, "pfet", 8, 4)
+        drop("m", "vdd", device.columns[0])
+        if net == "tail":
+            drain = device.columns[1]
+            c.box("met1", drain[0], yt1 + 0.3, drain[2], drain[3])
+        else:
+            drop("m", net, device.columns[1])
+    for k, net in enumerate(units_high):
+        device = mos(c, 2.265 + 5.08 * k, y_high, "pfet", 8, 4, flip=True)
+        source = device.columns[0]
+        c.box("met1", source[0], source[1], source[2], rail_vdd)
+        drop("t", net, device.columns[1])
+    for x_first, x_last in ((low_x[0], low_x[4]), (low_x[5], low_x[8])):
+        c.box("psdm", x_first - 0.125, y_low - 0.125, x_last + 4.705, y_low + 8.125)
+    c.box("psdm", 2.14, y_high - 0.125, 2.265 + 7 * 5.08 + 4.705, y_high + 8.125)
+    c.box("met1", 1.07, y_low + 8.205, low_x[8] + 4.29, y_high - 0.205)
+    riser("ib", 1.2, ["m", "t"])
+    strap(0.2, y_low, height - 0.8, "n")
+    c.box("met1", 0.215, tracks["m", "vdd"][0], 0.475, y_low)
+    reach("m", "vdd", 0.345)
+    for x in (27.615, 48.625):
+        well_tap = tap(c, x, y_low, x + 0.29, y_low + 8, "n")
+        drop("m", "vdd", well_tap)
+    c.box("nwell", 0, y_low - 0.18, 49.1, height)
+
+    # right of the quad: bias nmos at the bottom, output branch in the middle
+    xr = 53.4
+    second = xr + 22.18
+    bias_nb = mos(c, xr, 1.8, "nfet", 8, 20)
+    diode(bias_nb)
+    bias_pb = mos(c, second, 1.8, "nfet", 8, 20)
+    for device, net in ((bias_nb, "nb"), (bias_pb, "pb")):
+        source = device.columns[0]
+        c.box("met1", source[0], 0.27, source[2], source[3])
+        drop("b0", net, device.columns[1])
+    drop("c1", "nb", bias_pb.gate)
+    for x, net in ((xr, "fold_a"), (second, "fold_b")):
+        device = mos(c, x, 11.4, "nfet", 8, 20, flip=True)
+        drop("c1", "cmi", device.gate)
+        drop("t3", "vss", device.columns[0])
+        drop("t3", net, device.columns[1])
+    for x, net in ((xr, "cm_dump"), (second, "cmo")):
+        device = mos(c, x, 27.0, "nfet", 8, 20)
+        diode(device)
+        drop("t3", "vss", device.columns[0])
+        drop("t3", net, device.columns[1])
+    strap_x = second + 21.0
+    strap(xr + 21.235, 0.6, 37.96, "p")
+    reach("re", "vss", xr + 21.38)
+    strap(strap_x, 0.6, 67.2, "p")
+    c.box("met1", strap_x + 0.015, 67.0, strap_x + 0.275, 68.69)
+    strap_x += 0.145
+    for name in ("t3", "re", "rb"):
+        reach(name, "vss", strap_x)
+
+    # cascodes, ncas diode and the sensing pairs
+    y_re = 38.2
+    cascodes = {}
+    for net, x in (("outp", xr), ("outn", xr + 2.6)):
+        cascodes[net] = mos(c, x, y_re, "nfet", 4, 1)
+    substrate = tap(c, xr + 4.6, y_re, xr + 4.89, y_re + 4, "p")
+    drop("re", "vss", substrate)
+    ncas_diode = mos(c, xr + 5.3, y_re + 2, "nfet", 2, 20)
+    diode(ncas_diode)
+    drop("re", "vss", ncas_diode.columns[0])
+    c.box("met1", cascodes["outp"].gate[0], ncas_diode.gate[1], ncas_diode.gate[2], ncas_diode.gate[3])
+    drop("out", "ncas", ncas_diode.gate, x=ncas_diode.gate[0] + 10)
+    for net, fold, side in (("outp", "fold_b", "right_outer"), ("outn", "fold_a", "right_inner")):
+        source = cascodes[net].columns[0]
+        y = re_fold[fold]
+        sx = (source[0] + source[2]) / 2
+        via1(c, sx, y)
+        via1(c, fold_x[side], y)
+        c.box("met2", fold_x[side] - 0.16, y - 0.16, sx + 0.16, y + 0.16)
+        reach("out", net, hop(cascodes[net].columns[1], 41.4, tracks["out", net][0]), via=False)
+    well_x = xr + 26.4
+    for body, pair in (("cm_sa", (("cm_dump", "outp"), ("cmo", "ref"))),
+                       ("cm_sb", (("cm_dump", "outn"), ("cmo", "ref")))):
+        strip = tap(c, well_x + 0.18, y_re, well_x + 0.47, y_re + 4, "n")
+        drop("re", body, strip)
+        for k, (drain, gate) in enumerate(pair):
+            device = mos(c, well_x + 0.9 + 2.1 * k, y_re, "pfet_lvt", 4, 1)
+            drop("re", body, device.columns[0])
+            drop("re", drain, device.columns[1])
+            drop("out", gate, device.gate)
+        c.box("psdm", well_x + 0.775, y_re - 0.125, well_x + 4.705, y_re + 4.125)
+        c.box("lvtn", well_x + 0.72, y_re - 0.18, well_x + 4.76, y_re + 4.18)
+        c.box("nwell", well_x, y_re - 0.18, well_x + 4.76, y_re + 4.18)
+        well_x += 6.1
+
+    # output sources and cascodes in their own vdd well
+    y_u1, y_u2 = 45.5, 52.8
+    for net, source_net, x, wire_x in (("outn", "src_a", xr + 1.5, xr + 6.2), ("outp", "src_b", xr + 4.1, xr + 6.75)):
+        device = mos(c, x, y_u1, "pfet_lvt", 4, 1, flip=True)
+        drop("out", "pcas", device.gate)
+        drop("u", source_net, device.columns[0])
+        drop("u", net, device.columns[1])
+        riser(net, wire_x, ["u", "out"])
+    pcas_diode = mos(c, xr + 7.3, y_u1, "pfet_lvt", 1, 8, flip=True)
+    diode(pcas_diode, flip=True)
+    drop("out", "pcas", pcas_diode.gate)
+    drop("u", "vdd", pcas_diode.columns[0])
+    pb_diode = mos(c, xr + 17.3, y_u1, "pfet", 4, 16, flip=True)
+    diode(pb_diode, flip=True)
+    drop("u", "vdd", pb_diode.columns[0])
+    drop("u", "pb", pb_diode.columns[1])
+    for net, x in (("src_a", xr + 1.5), ("src_b", xr + 18.8)):
+        device = mos(c, x, y_u2, "pfet", 4, 16)
+        drop("u", "vdd", device.columns[0])
+        drop("u", net, device.columns[1])
+        drop("u2", "pb", device.gate)
+    for x, top in ((xr + 0.6, y_u2 + 4), (xr + 16.6, y_u1 + 4), (xr + 35.8, y_u2 + 4)):
+        well_tap = tap(c, x, y_u1, x + 0.29, top, "n")
+        drop("u", "vdd", well_tap)
+    c.box("nwell", xr + 0.42, y_u1 - 0.18, xr + 36.27, y_u2 + 4.18)
+
+    # pcas sink and the reference diode
+    y_rb = 58.4
+    pcas_sink = mos(c, xr + 0.6, y_rb, "nfet", 8, 20, flip=True)
+    drop("u2", "nb", pcas_sink.gate)
+    drop("rb", "vss", pcas_sink.columns[0])
+    drop("rb", "pcas", pcas_sink.columns[1])
+    refd_diode = mos(c, xr + 22.0, y_rb, "nfet", 4, 16, flip=True)
+    diode(refd_diode, flip=True)
+    drop("rb", "vss", refd_diode.columns[0])
+    drop("rb", "refd", refd_diode.columns[1])
+    substrate = tap(c, xr + 0.4, 68.4, strap_x - 0.545, 68.69, "p")
+    c.box("met1", substrate[2] - 0.3, substrate[1], strap_x + 0.13, substrate[3])
+
+    # risers between the devices and the resistors
+    x = strap_x + 0.5
+    riser("nb", x, ["b0", "c1", "u2", "t"])
+    riser("pb", x + 0.5, ["b0", "u", "u2"])
+    for net, dx, stops in (("ib", 1.1, ["t"]), ("cmo", 1.8, ["t3", "re"]), ("cmi", 2.5, ["c1"])):
+        via1(c, x + dx, 0.85)
+        c.box("met2", x + dx - 0.16, 0, x + dx + 0.16, 1.01)
+        c.box("met2", x + dx - 0.25, 0, x + dx + 0.25, 0.5)
+        c.label("met2", x + dx, 0.25, net)
+        riser(net, x + dx, stops, y0=0.85)
+    for k, (net, stops) in enumerate((("ncas", ["out", "t"]), ("cm_dump", ["t3", "re"]), ("cm_sa", ["re", "t"]),
+                                      ("cm_sb", ["re", "t"]), ("pcas", ["out", "rb"]),
+                                      ("refd", ["out", "rb", "t"]), ("vdd", ["u"]), ("ref", ["divider", "out"]))):
+        riser(net, x + 3.0 + 0.5 * k, stops, y1=rail_vdd + 0.2 if net == "vdd" else None)
+
+    # reference divider, refd at the top of the first strip, ref at the fifth, vss at the last
+    rx = x + 7.15
+    heads = []
+    for k in range(21):
+        heads.append(resistor(c, rx + k * 0.83, 3.15, 0.35, 38 if k < 5 else 37.5))
+    resistor_marks(c, rx, 3.15, rx + 20 * 0.83 + 0.35, 41.15)
+    for k in range(20):
+        side = 0 if k % 2 == 0 else 1
+        one, other = heads[k][side], heads[k + 1][side]
+        y = one[1] if side == 0 else other[3] - 0.3
+        c.box("met1", one[0], y, other[2], y + 0.3)
+    reach("out", "refd", rx + 0.175)
+    ref_x = rx + 4 * 0.83 + 0.175
+    reach("divider", "ref", ref_x)
+    last = heads[20][0]
+    c.box("met1", last[0], 0, last[2], last[3])
+
+    # well filter resistor, vdd at the top of the last strip, well at the first
+    heads = []
+    for k in range(27):
+        heads.append(resistor(c, rx + k * 0.83, 48.0, 0.35, 37.035))
+    resistor_marks(c, rx, 48.0, rx + 26 * 0.83 + 0.35, 85.035)
+    for k in range(26):
+        side = 1 if k % 2 == 0 else 0
+        one, other = heads[k][side], heads[k + 1][side]
+        y = one[1] if side == 0 else one[3] - 0.3
+        c.box("met1", one[0], y, other[2], y + 0.3)
+    reach("well", "well", rx + 0.175)
+    last = heads[26][1]
+    c.box("met1", last[0], last[1], last[2], height - 0.3)
+
+    # well capacitor over the nmos, reference capacitor over the divider
+    top_plate, _ = mim(c, strap_x - 32.945, 12.0, 32, 32)
+    via2(c, xr + 25.4, 46.5)
+    via3(c, xr + 25.4, 46.5)
+    c.box("met4", xr + 25.15, top_plate[3] - 0.3, xr + 25.65, 46.75)
+    via1(c, strap_x, 15.4)
+    via2(c, strap_x, 15.4)
+    cap_x = rx + 8.0
+    top_plate, _ = mim(c, cap_x, 4.5, 10, 10)
+    via2(c, ref_x, 2.0)
+    via3(c, ref_x, 2.0)
+    c.box("met4", ref_x - 0.25, 1.75, cap_x + 0.6, 2.25)
+    c.box("met4", cap_x + 0.2, 1.75, cap_x + 0.6, top_plate[1] + 0.3)
+    c.box("met3", cap_x + 11.0, 0, cap_x + 11.66, 4.5)
+    via1(c, cap_x + 11.33, 0.27)
+    via2(c, cap_x + 11.33, 0.27)
+
+    # outputs on the right edge
+    for net in ("outp", "outn"):
+        y = tracks["out", net][0]
+        reach("out", net, width - 0.16, via=False)
+        c.box("met2", width - 0.5, y - 0.25, width, y + 0.25)
+        c.label("met2", width - 0.25, y, net)
+
+    # horizontal tracks
+    for y, x0, x1 in tracks.values():
+        if x1 >= x0:
+            c.box("met2", x0 - 0.16, y - 0.16, x1 + 0.16, y + 0.16)
     return c
 
 

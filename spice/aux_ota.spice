@@ -74,29 +74,4 @@ xms4 cmo ref cm_sb cm_sb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.1
 xmd1 cm_dump cm_dump vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmd2 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1 uA at balance, mirrored 1:1 into each control sink
-
-* wire loads
-cw_ib ib vss 5f
-cw_nb nb vss 5f
-cw_pb pb vss 5f
-cw_ncas ncas vss 5f
-cw_pcas pcas vss 5f
-cw_tail tail vss 10f
-cw_inp inp vss 5f
-cw_inn inn vss 5f
-cw_fold_a fold_a vss 5f
-cw_fold_b fold_b vss 5f
-cw_src_a src_a vss 2f
-cw_src_b src_b vss 2f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_refd refd vss 5f
-cw_ref ref vss 5f
-cw_ref_m1 ref_m1 vss 2f
-cw_ref_m2 ref_m2 vss 2f
-cw_cm_sa cm_sa vss 2f
-cw_cm_sb cm_sb vss 2f
-cw_cm_dump cm_dump vss 2f
-cw_cmo cmo vss 5f
-cw_cmi cmi vss 5f
 .ends aux_ota

@@ -4,10 +4,4 @@ xchi vdd vss ph phb inp inn aux_inp aux_inn chopper
 xaux vdd vss ib_aux aux_inp aux_inn aux_outp aux_outn aux_cmo aux_cmi aux_ota
 xcho vdd vss ph phb aux_outp aux_outn int_inp int_inn chopper
 xint vdd vss ib_int int_inp int_inn int_outp int_outn int_cmo int_cmi ripple_integrator
-
-* wire loads
-cw_aux_inp aux_inp vss 5f
-cw_aux_inn aux_inn vss 5f
-cw_aux_outp aux_outp vss 5f
-cw_aux_outn aux_outn vss 5f
 .ends aux_path
