@@ -1105,7 +1105,7 @@ def aux_path():
     ota_w, ota_h = ota.cell.dbbox().right, ota.cell.dbbox().top
     int_w, int_h = integrator.cell.dbbox().right, integrator.cell.dbbox().top
     chop_w = chop.cell.dbbox().right
-    gap, left, floor = 4.0, 8.0, 5.0
+    gap, left, floor = 8.0, 8.0, 5.0
 
     def pin_y(cell, name):
         return cell.pins[name][2]
