@@ -1175,12 +1175,12 @@ def aux_path():
         wire(c, "met4", [start, (start[0], y), (0.25, y)], 0.4)
         c.label("met4", 0.25, y, net)
 
-    # phase lines, mirror images under the aux_ota
-    for local, net, y in ((0.2, "ph", 2.0), (1.3, "phb", 2.9)):
-        track = 0.9 if net == "ph" else 1.45
-        for x in (at(left, local), at(mirror_x, local, True)):
-            riser(x, chop_y + track, 3)
-            wire(c, "met3", [(x, chop_y + track), (x, y)], 0.4)
+    # phase lines, mirror images under the aux_ota: bus, its height, the chopper track taken at each end
+    tracks = {"ph": 0.9, "phb": 1.45}
+    for local, net, y, ends in ((0.2, "ph", 2.0, ("ph", "ph")), (1.3, "phb", 2.9, ("phb", "phb"))):
+        for x, phase in zip((at(left, local), at(mirror_x, local, True)), ends):
+            riser(x, chop_y + tracks[phase], 3)
+            wire(c, "met3", [(x, chop_y + tracks[phase]), (x, y)], 0.4)
         wire(c, "met3", [(at(left, local), y), (at(mirror_x, local, True), y)], 0.4)
         c.label("met3", (at(left, local) + at(mirror_x, local, True)) / 2, y, net)
 
