@@ -1,8 +1,19 @@
 """Prints the figures of one `signoff sim` run, each tagged with the netlist that made it."""
 
 import csv
+import re
 import sys
 from pathlib import Path
+
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic", re.M)
+
+
+def drawn_cells(folder):
+    """Cells whose extracted netlist the run simulated, read from the header of each netlist it used."""
+    found = set()
+    for netlist in Path(folder).glob("spec/**/cells.spice"):
+        found.update(EXTRACTED.findall(netlist.read_text()))
+    return sorted(found)
 
 
 def figures(folder):
@@ -12,8 +23,11 @@ def figures(folder):
         rows = list(csv.DictReader(table))
     if not rows:
         raise ValueError(f"{path} holds no figure")
+    drawn = drawn_cells(folder)
+    mixed = "schematic, " + " and ".join(drawn) + " extracted" if drawn else "schematic"
     return [(row["row"], row["where"], float(row["value"]), row["unit"],
-             "extracted" if row["netlist"] == "layout" else row["netlist"]) for row in rows]
+             "extracted" if row["netlist"] == "layout" else mixed if row["netlist"] == "schematic" else row["netlist"])
+            for row in rows]
 
 
 def main(arguments):
