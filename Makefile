@@ -9,7 +9,7 @@ CHANNEL_BENCHES := chop transfer trim psrr bandwidth range supply stability star
 
 all: test
 
-sim: gds
+sim: layout
 	@mkdir -p build
 	@for bench in $(CHANNEL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/sim/$$bench > build/sim_$$bench.log 2>&1 \
@@ -17,11 +17,11 @@ sim: gds
 		python3 -m saar_sense.report build/sim/$$bench || exit 1; \
 	done
 
-trim:
+trim: layout
 	@mkdir -p build/trim
 	@printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n.option seed=$(SEED)\n.temp 27\n.param vdd=1.8\n' > build/trim/header.spice
-	@cat spice/gain_network.spice spice/bias.spice spice/clock_driver.spice spice/chopper.spice spice/aux_ota.spice \
-		spice/ripple_integrator.spice spice/correction_stage.spice spice/main_stage.spice spice/output_stage.spice spice/aux_path.spice > build/trim/cells.spice
+	@cat spice/gain_network.spice spice/bias.spice spice/clock_driver.spice spice/correction_stage.spice \
+		spice/main_stage.spice spice/output_stage.spice build/extracted/aux_path_merged.spice > build/trim/cells.spice
 	SIGNOFF_HEADER=$$PWD/build/trim/header.spice SIGNOFF_NETLIST=$$PWD/build/trim/cells.spice SIGNOFF_DIR=build/trim \
 		SIGNOFF_VCM=0 python3 -m saar_sense.trimbench
 
@@ -31,11 +31,12 @@ gds:
 layout: gds
 	signoff run signoff/aux_path.toml --only drc,lvs
 	signoff extract signoff/aux_path.toml $(DRAWN)
+	python3 -m saar_sense.fingers build/extracted/aux_path.spice build/extracted/aux_path_merged.spice
 
 picture: gds
-	$(PYTHON_EXE) layout/picture.py build/layout/aux_path.gds doc/aux_path.png
+	$(PYTHON_EXE) doc/picture.py build/layout/aux_path.gds doc/aux_path.png
 
-test: pytest gds signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	python3 -m pytest -q tests

@@ -137,3 +137,32 @@ passing 1 pF a gate. Its noise at 1 kHz with the choppers static is about
 line, mostly flicker noise of the NMOS folding sinks. The integrator window at
 ff with 1.62 V and 105 C is +-0.44 V against +-0.5 V. These figures come from
 the block testbenches in benches/blocks/ run by hand outside CI.
+
+Phase lines coupling into the folding and nulling nodes
+-------------------------------------------------------
+
+The first extraction of aux_path, with 4 um between each chopper and its
+neighbours, read a quiet offset of -15.8 uV with no mismatch at tt_1v80_27,
+against 0.05 uV on the schematic (`signoff sim signoff/saar_sense.toml chop
+--corner tt_1v80_27 --samples 0`, with and without `--schematic`). The
+extraction coupled ph into the aux_ota folding node fold_a (0.05 fF) and into
+the integrator node null_b (0.27 fF), each on one side only. A phase edge
+injected into fold_a is a current of alternating sign, which the output
+chopper turns into a dc error of 2 fch C dV / gm4, about 7 uV for 0.05 fF.
+Deleting these capacitances one group at a time from the extracted netlist
+moved the quiet offset to -4.4 uV for fold_a alone and to 0.03 uV for every
+phase-line capacitance. With 8 um between each chopper and its neighbours,
+the extraction holds no phase-line capacitance to any inner node of aux_ota or
+ripple_integrator, and the same run reads -3.8 uV.
+
+Aux outputs that saw the supply unevenly
+----------------------------------------
+
+The same runs showed the offset moving by 14 uV with the supply square wave a
+quarter period after the clock edge, against 1.4 uV on the schematic. In the
+extraction of aux_ota, outp coupled 5.4 fF to the PMOS cascode bias pcas and
+0.7 fF to vdd, and outn 4.0 fF to the NMOS cascode bias ncas and 0.4 fF to
+vdd. The aux outputs are high-impedance nodes that the output chopper
+demodulates, so a supply step coupled into one of them more than into the
+other appears as offset. Deleting the capacitances of the two aux outputs
+from the extracted netlist brought the shift back to 1.5 uV.
