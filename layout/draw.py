@@ -405,14 +405,14 @@ def aux_ota():
     channel("b0", nb=0.85, pb=1.35)
     channel("divider", ref=2.0)
     channel("c1", nb=10.6, cmi=11.1)
-    channel("t3", vss=22.5, fold_a=23.0, fold_b=23.5, cm_dump=24.0, cmo=24.5)
-    channel("re", cmo=35.8, cm_dump=36.3, cm_sb=36.8, cm_sa=37.3, vss=37.8)
-    channel("out", refd=42.45, ref=42.95, ncas=43.45, outn=43.95, outp=44.75, pcas=45.25)
-    channel("well", well=46.5)
-    channel("u", outn=49.9, outp=50.4, pb=50.9, src_a=51.4, src_b=51.9, vdd=52.4)
-    channel("u2", pb=57.6, nb=58.1)
+    channel("t3", vss=22.5, fold_a=23.0, fold_b=23.5)
+    channel("shield", vss=24.0)
+    channel("re", cm_dump=34.5, ref=35.0, cmo=35.5)
+    channel("out", outn=43.95, outp=44.75)
+    channel("v", vdd=53.1, pcas=53.6, pb=54.1)
+    channel("w", nb=60.4, refd=60.9)
     channel("m", ib=65.7, vdd=66.2)
-    channel("rb", vss=66.8, pcas=67.3, refd=67.8)
+    channel("x", vss=70.7, pcas=71.2)
     channel("t", ib=84.4, nb=84.9, ncas=85.4, refd=85.9, cm_sa=86.4, cm_sb=86.9)
 
     # rails
@@ -446,7 +446,6 @@ def aux_ota():
     tap(c, x0 - 0.7, yb0, x0 - 0.41, yt1, "n")
     tap(c, x0 + length + 0.41, yb0, x0 + length + 0.7, yt1, "n")
     c.box("nwell", x0 - 0.88, yb0 - 0.18, x0 + length + 0.88, yt1 + 0.18)
-    reach("well", "well", x0 + length + 0.555)
 
     # gate lines: each input reaches one bar from above and one from below
     middle = (yb1 + yt0) / 2
@@ -476,20 +475,29 @@ def aux_ota():
             for x in xs:
                 via1(c, x, y)
             c.box("met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
-    re_fold = {"fold_a": 39.6, "fold_b": 38.8}
-    for net, side, y in (("fold_a", "left_outer", yt0 + finger / 2), ("fold_b", "left_inner", yb0 + finger / 2),
-                         ("fold_a", "right_inner", re_fold["fold_a"]), ("fold_b", "right_outer", yt0 + finger / 2)):
+    # The left inner riser runs up to the cascode height like the right one, so fold_a and fold_b
+    # carry the same metal beside the quad taps.
+    fold_y = 40.2
+    for net, side, y in (("fold_a", "left_outer", yt0 + finger / 2), ("fold_b", "left_inner", fold_y),
+                         ("fold_a", "right_inner", fold_y), ("fold_b", "right_outer", yt0 + finger / 2)):
         riser(net, fold_x[side], ["t3"], y1=y)
 
-    # folding sinks under the quad, substrate straps beside them
+    # folding sinks under the quad, drains towards the centre strap
     for k, net in enumerate(("fold_a", "fold_b")):
         device = mos(c, centre_x - 21.38 + k * 22.18, 2.1, "nfet", 20, 20, flip=True)
+        drain, source = device.columns[1 - k], device.columns[k]
         drop("b0", "nb", device.gate)
-        drop("t3", "vss", device.columns[0])
-        drop("t3", net, device.columns[1])
+        drop("t3", "vss", source)
+        drop("t3", net, drain)
     for x in (0.2, centre_x - 0.145, centre_x + 22.045):
         strap(x, 0.6, 22.66, "p")
         reach("t3", "vss", x + 0.145)
+
+    # fold tracks of one length between two vss tracks
+    c.box("met1", 0.215, 22.5, 0.475, tracks["shield", "vss"][0])
+    reach("shield", "vss", 0.345)
+    reach("t3", "fold_a", 96.015, via=False)
+    reach("t3", "fold_b", fold_x["left_outer"], via=False)
 
     # tail and bias mirror of pfet units, gates on one plate between the rows
     units_low = ["ib", "tail", "ib", "tail", "tail", "tail", "ib", "tail", "ib"]
@@ -538,108 +546,158 @@ def aux_ota():
         drop("c1", "cmi", device.gate)
         drop("t3", "vss", device.columns[0])
         drop("t3", net, device.columns[1])
-    for x, net in ((xr, "cm_dump"), (second, "cmo")):
+    for x, net, drop_x in ((xr, "cm_dump", 70.0), (second, "cmo", 90.0)):
         device = mos(c, x, 27.0, "nfet", 8, 20)
         diode(device)
         drop("t3", "vss", device.columns[0])
-        drop("t3", net, device.columns[1])
+        drop("re", net, device.gate, x=drop_x)
     strap_x = second + 21.0
-    strap(xr + 21.235, 0.6, 37.96, "p")
-    reach("re", "vss", xr + 21.38)
-    strap(strap_x, 0.6, 67.2, "p")
-    c.box("met1", strap_x + 0.015, 67.0, strap_x + 0.275, 68.69)
+    strap(xr + 21.235, 0.6, 35.0, "p")
+    reach("shield", "vss", xr + 21.38)
+    strap(strap_x, 0.6, 68.5, "p")
+    c.box("met1", strap_x + 0.015, 68.3, strap_x + 0.275, tracks["x", "vss"][0])
     strap_x += 0.145
-    for name in ("t3", "re", "rb"):
+    for name in ("t3", "shield", "x"):
         reach(name, "vss", strap_x)
 
-    # cascodes, ncas diode and the sensing pairs
-    y_re = 38.2
-    cascodes = {}
-    for net, x in (("outp", xr), ("outn", xr + 2.6)):
-        cascodes[net] = mos(c, x, y_re, "nfet", 4, 1)
-    substrate = tap(c, xr + 4.6, y_re, xr + 4.89, y_re + 4, "p")
-    drop("re", "vss", substrate)
-    ncas_diode = mos(c, xr + 5.3, y_re + 2, "nfet", 2, 20)
-    diode(ncas_diode)
-    drop("re", "vss", ncas_diode.columns[0])
-    c.box("met1", cascodes["outp"].gate[0], ncas_diode.gate[1], ncas_diode.gate[2], ncas_diode.gate[3])
-    drop("out", "ncas", ncas_diode.gate, x=ncas_diode.gate[0] + 10)
-    for net, fold, side in (("outp", "fold_b", "right_outer"), ("outn", "fold_a", "right_inner")):
-        source = cascodes[net].columns[0]
-        y = re_fold[fold]
-        sx = (source[0] + source[2]) / 2
-        via1(c, sx, y)
-        via1(c, fold_x[side], y)
-        c.box("met2", fold_x[side] - 0.16, y - 0.16, sx + 0.16, y + 0.16)
-        reach("out", net, hop(cascodes[net].columns[1], 41.4, tracks["out", net][0]), via=False)
-    well_x = xr + 26.4
-    for body, pair in (("cm_sa", (("cm_dump", "outp"), ("cmo", "ref"))),
-                       ("cm_sb", (("cm_dump", "outn"), ("cmo", "ref")))):
-        strip = tap(c, well_x + 0.18, y_re, well_x + 0.47, y_re + 4, "n")
-        drop("re", body, strip)
-        for k, (drain, gate) in enumerate(pair):
-            device = mos(c, well_x + 0.9 + 2.1 * k, y_re, "pfet_lvt", 4, 1)
-            drop("re", body, device.columns[0])
-            drop("re", drain, device.columns[1])
-            drop("out", gate, device.gate)
-        c.box("psdm", well_x + 0.775, y_re - 0.125, well_x + 4.705, y_re + 4.125)
-        c.box("lvtn", well_x + 0.72, y_re - 0.18, well_x + 4.76, y_re + 4.18)
-        c.box("nwell", well_x, y_re - 0.18, well_x + 4.76, y_re + 4.18)
-        well_x += 6.1
+    # Output branch. The outn half is drawn below the cell's mid-height and reflected above it with
+    # the partner nets, so both outputs meet the same neighbours. A line that crosses between the
+    # halves reaches as far past outn as past outp, out to Magic's 8 um coupling halo. The re and v
+    # tracks lie just beyond that halo, so they need no mirror image.
+    axis = height / 2
+    row_y = 38.2
+    bar_y = row_y + 4.32
+    halo = height - tracks["v", "vdd"][0]
+    body_x = {"cm_sb": 80.9, "cm_sa": 81.8}
 
-    # output sources and cascodes in their own vdd well
-    y_u1, y_u2 = 45.5, 52.8
-    for net, source_net, x, wire_x in (("outn", "src_a", xr + 1.5, xr + 6.2), ("outp", "src_b", xr + 4.1, xr + 6.75)):
-        device = mos(c, x, y_u1, "pfet_lvt", 4, 1, flip=True)
-        drop("out", "pcas", device.gate)
-        drop("u", source_net, device.columns[0])
-        drop("u", net, device.columns[1])
-        riser(net, wire_x, ["u", "out"])
-    pcas_diode = mos(c, xr + 7.3, y_u1, "pfet_lvt", 1, 8, flip=True)
-    diode(pcas_diode, flip=True)
-    drop("out", "pcas", pcas_diode.gate)
-    drop("u", "vdd", pcas_diode.columns[0])
-    pb_diode = mos(c, xr + 17.3, y_u1, "pfet", 4, 16, flip=True)
-    diode(pb_diode, flip=True)
-    drop("u", "vdd", pb_diode.columns[0])
-    drop("u", "pb", pb_diode.columns[1])
-    for net, x in (("src_a", xr + 1.5), ("src_b", xr + 18.8)):
-        device = mos(c, x, y_u2, "pfet", 4, 16)
-        drop("u", "vdd", device.columns[0])
-        drop("u", net, device.columns[1])
-        drop("u2", "pb", device.gate)
-    for x, top in ((xr + 0.6, y_u2 + 4), (xr + 16.6, y_u1 + 4), (xr + 35.8, y_u2 + 4)):
-        well_tap = tap(c, x, y_u1, x + 0.29, top, "n")
-        drop("u", "vdd", well_tap)
-    c.box("nwell", xr + 0.42, y_u1 - 0.18, xr + 36.27, y_u2 + 4.18)
+    def half(upper):
+        out, body = ("outp", "cm_sa") if upper else ("outn", "cm_sb")
 
-    # pcas sink and the reference diode
-    y_rb = 58.4
-    pcas_sink = mos(c, xr + 0.6, y_rb, "nfet", 8, 20, flip=True)
-    drop("u2", "nb", pcas_sink.gate)
-    drop("rb", "vss", pcas_sink.columns[0])
-    drop("rb", "pcas", pcas_sink.columns[1])
-    refd_diode = mos(c, xr + 22.0, y_rb, "nfet", 4, 16, flip=True)
+        def my(y):
+            return height - y if upper else y
+
+        def box(layer, x0, y0, x1, y1):
+            return c.box(layer, x0, my(y0), x1, my(y1))
+
+        def place(x, kind, l):
+            return mos(c, x, height - row_y - 4 if upper else row_y, kind, 4, l, flip=upper)
+
+        def centre(shape):
+            return (shape[0] + shape[2]) / 2
+
+        def strip(x, kind):
+            y0, y1 = sorted((my(row_y), my(row_y + 4)))
+            return tap(c, x, y0, x + 0.29, y1, kind)
+
+        # nfet cascode beside the substrate tap
+        nfet_cascode = place(55.5, "nfet", 1)
+        riser_x = fold_x["right_outer" if upper else "right_inner"]
+        source_x = centre(nfet_cascode.columns[0])
+        via1(c, riser_x, my(fold_y))
+        via1(c, source_x, my(fold_y))
+        box("met2", riser_x - 0.16, fold_y - 0.16, source_x + 0.16, fold_y + 0.16)
+        reach("out", out, hop(nfet_cascode.columns[1], my(fold_y), tracks["out", out][0]), via=False)
+
+        # pfet cascode and source in a vdd well, taps beside the source
+        box("nwell", 57.45, row_y - 0.18, 77.77, row_y + 4.18)
+        pfet_cascode = place(57.8, "pfet_lvt", 1)
+        box("met1", nfet_cascode.columns[1][0], row_y - 0.45, pfet_cascode.columns[0][2], row_y)
+        source = place(60.3, "pfet", 16)
+        for column in (pfet_cascode.columns[1], source.columns[0]):
+            via1(c, centre(column), my(fold_y))
+        box("met2", centre(pfet_cascode.columns[1]) - 0.16, fold_y - 0.16, centre(source.columns[0]) + 0.16,
+            fold_y + 0.16)
+        for x in (59.7, 77.3):
+            strip(x, "n")
+            box("met1", x + 0.015, halo, x + 0.275, axis)
+        box("met1", 59.715, row_y - 0.7, 77.575, row_y - 0.44)
+        box("met1", source.columns[1][0], row_y - 0.7, source.columns[1][2], row_y)
+
+        # common-mode sense pair in its own well, body tap between the two
+        box("nwell", 79.1, row_y - 0.18, 83.81, row_y + 4.18)
+        sense = place(79.3, "pfet_lvt", 1)
+        strip(81.31, "n")
+        reference = place(82.03, "pfet_lvt", 1)
+        box("met1", sense.columns[1][0], row_y - 0.45, reference.columns[0][2], row_y)
+        stack(c, body_x[body], my(row_y - 0.225), 3)
+        gate_x = centre(sense.gate)
+        box("met1", gate_x - 0.13, row_y + 4.205, gate_x + 0.13, tracks["out", "outn"][0])
+        via1(c, gate_x, my(tracks["out", "outn"][0]))
+
+        # Contacts for the met3 lines between the halves. The ref contact sits off the middle of its
+        # gate to keep its met3 clear of the cmo line.
+        gates = {"ncas": centre(nfet_cascode.gate), "pcas": centre(pfet_cascode.gate), "pb": 68.6,
+                 "ref": reference.gate[0] + 0.23}
+        drains = {"cm_dump": centre(sense.columns[0]), "cmo": centre(reference.columns[1])}
+        for x in gates.values():
+            stack(c, x, my(bar_y), 3)
+        for x in drains.values():
+            stack(c, x, my(row_y + 0.8), 3)
+        return {**gates, **drains}
+
+    half(True)
+    shared = half(False)
+    tap(c, 54.6, row_y, 54.89, 72.6, "p")
+    c.box("met1", 54.615, halo, 54.875, row_y)
+    reach("x", "vss", 54.745)
+
+    # shared nets between the halves and on to the bias, on met3
+    y_diodes, y_sink, y_ncas = 55.1, 62.0, 72.1
+    lines = {"ncas": (halo, 85.4), "pcas": (halo, 71.2), "pb": (halo, y_diodes + 4.32),
+             "cm_sb": (halo, 86.9), "cm_sa": (halo, 86.4)}
+    for net in ("ref", "cm_dump", "cmo"):
+        y = tracks["re", net][0]
+        lines[net] = (y, height - y)
+    for net, (y0, y1) in lines.items():
+        x = {**shared, **body_x}[net]
+        c.box("met3", x - 0.15, y0, x + 0.15, y1)
+    for name, net in (("t", "ncas"), ("v", "pcas"), ("x", "pcas"), ("t", "cm_sb"), ("t", "cm_sa"),
+                      ("re", "ref"), ("re", "cm_dump"), ("re", "cmo")):
+        x = {**shared, **body_x}[net]
+        via2(c, x, reach(name, net, x, via=False))
+
+    # bias diodes and the pcas sink above the branch
+    c.box("nwell", 59.5, y_diodes - 0.18, 87.1, y_diodes + 4.18)
+    for x in (59.7, 77.3):
+        well_tap = tap(c, x, y_diodes, x + 0.29, y_diodes + 4, "n")
+        drop("v", "vdd", well_tap)
+    pb_diode = mos(c, 60.3, y_diodes, "pfet", 4, 16)
+    diode(pb_diode)
+    drop("v", "vdd", pb_diode.columns[0])
+    drop("v", "pb", pb_diode.columns[1])
+    stack(c, shared["pb"], y_diodes + 4.32, 3)
+    pcas_diode = mos(c, 78.3, y_diodes, "pfet_lvt", 1, 8)
+    diode(pcas_diode)
+    drop("v", "vdd", pcas_diode.columns[0])
+    drop("v", "pcas", pcas_diode.columns[1])
+    pcas_sink = mos(c, 56.0, y_sink, "nfet", 8, 20, flip=True)
+    drop("w", "nb", pcas_sink.gate)
+    drop("x", "vss", pcas_sink.columns[0])
+    drop("x", "pcas", pcas_sink.columns[1])
+    refd_diode = mos(c, 78.5, y_sink, "nfet", 4, 16, flip=True)
     diode(refd_diode, flip=True)
-    drop("rb", "vss", refd_diode.columns[0])
-    drop("rb", "refd", refd_diode.columns[1])
-    substrate = tap(c, xr + 0.4, 68.4, strap_x - 0.545, 68.69, "p")
-    c.box("met1", substrate[2] - 0.3, substrate[1], strap_x + 0.13, substrate[3])
+    drop("w", "refd", refd_diode.gate)
+    drop("x", "vss", refd_diode.columns[0])
+    drop("x", "vss", tap(c, 77.0, y_sink, 77.29, y_ncas + 2, "p"))
+    ncas_diode = mos(c, 55.6, y_ncas, "nfet", 2, 20)
+    diode(ncas_diode)
+    c.box("met1", 54.615, y_ncas, ncas_diode.columns[0][2], y_ncas + 0.3)
+    stack(c, shared["ncas"], y_ncas + 2.32, 3)
 
     # risers between the devices and the resistors
     x = strap_x + 0.5
-    riser("nb", x, ["b0", "c1", "u2", "t"])
-    riser("pb", x + 0.5, ["b0", "u", "u2"])
-    for net, dx, stops in (("ib", 1.1, ["t"]), ("cmo", 1.8, ["t3", "re"]), ("cmi", 2.5, ["c1"])):
+    riser("nb", x, ["b0", "c1", "w", "t"])
+    riser("pb", x + 0.5, ["b0", "v"])
+    for net, dx, stops in (("ib", 1.1, ["t"]), ("cmo", 1.8, ["re"]), ("cmi", 2.5, ["c1"])):
         via1(c, x + dx, 0.85)
         c.box("met2", x + dx - 0.16, 0, x + dx + 0.16, 1.01)
         c.box("met2", x + dx - 0.25, 0, x + dx + 0.25, 0.5)
         c.label("met2", x + dx, 0.25, net)
         riser(net, x + dx, stops, y0=0.85)
-    for k, (net, stops) in enumerate((("ncas", ["out", "t"]), ("cm_dump", ["t3", "re"]), ("cm_sa", ["re", "t"]),
-                                      ("cm_sb", ["re", "t"]), ("pcas", ["out", "rb"]),
-                                      ("refd", ["out", "rb", "t"]), ("vdd", ["u"]), ("ref", ["divider", "out"]))):
-        riser(net, x + 3.0 + 0.5 * k, stops, y1=rail_vdd + 0.2 if net == "vdd" else None)
+    refd_x = x + 3.0
+    riser("refd", refd_x, ["w", "t"], y0=halo)
+    riser("vdd", x + 3.5, ["v"], y1=rail_vdd + 0.2)
+    riser("ref", x + 4.0, ["divider", "re"])
 
     # reference divider, refd at the top of the first strip, ref at the fifth, vss at the last
     rx = x + 7.15
@@ -652,7 +710,11 @@ def aux_ota():
         one, other = heads[k][side], heads[k + 1][side]
         y = one[1] if side == 0 else other[3] - 0.3
         c.box("met1", one[0], y, other[2], y + 0.3)
-    reach("out", "refd", rx + 0.175)
+    # refd reaches the divider under the outputs, and an open stub over them mirrors it
+    for y in (41.6, height - 41.6):
+        via1(c, refd_x, y)
+        c.box("met2", refd_x - 0.16, y - 0.16, rx + 0.335, y + 0.16)
+    via1(c, rx + 0.175, 41.6)
     ref_x = rx + 4 * 0.83 + 0.175
     reach("divider", "ref", ref_x)
     last = heads[20][0]
@@ -668,17 +730,20 @@ def aux_ota():
         one, other = heads[k][side], heads[k + 1][side]
         y = one[1] if side == 0 else one[3] - 0.3
         c.box("met1", one[0], y, other[2], y + 0.3)
-    reach("well", "well", rx + 0.175)
     last = heads[26][1]
     c.box("met1", last[0], last[1], last[2], height - 0.3)
 
-    # well capacitor over the nmos, reference capacitor over the divider
-    top_plate, _ = mim(c, strap_x - 32.945, 12.0, 32, 32)
-    via2(c, xr + 25.4, 46.5)
-    via3(c, xr + 25.4, 46.5)
-    c.box("met4", xr + 25.15, top_plate[3] - 0.3, xr + 25.65, 46.75)
+    # well capacitor over the bottom nmos, joined on met4 to the quad's tap and to the filter
+    top_plate, _ = mim(c, strap_x - 32.945, 0.8, 32, 32)
+    stack(c, x0 + length + 0.555, 30.0, 4)
+    wire(c, "met4", [(x0 + length + 0.555, 30.0), (top_plate[0] + 0.5, 30.0)], 0.5)
+    stack(c, rx + 0.175, 47.85, 4)
+    wire(c, "met4", [(rx + 0.175, 47.85), (rx + 0.175, 34.0), (top_plate[2] - 0.6, 34.0),
+                     (top_plate[2] - 0.6, top_plate[3] - 0.5)], 0.5)
     via1(c, strap_x, 15.4)
     via2(c, strap_x, 15.4)
+
+    # reference capacitor over the divider
     cap_x = rx + 8.0
     top_plate, _ = mim(c, cap_x, 4.5, 10, 10)
     via2(c, ref_x, 2.0)
