@@ -92,7 +92,27 @@ The noise row is a stretch row and gates nothing. ngspice has no periodic noise 
     make test                      # what CI runs: pytest, then signoff run on each configuration in signoff/, then the pending list
     make trim SEED=7               # production trim on mismatch sample 7 at 27 C and 1.8 V: the code and the residual gain error
 
-`make layout`, `make model-mc` and `make datasheet` are not built yet. They stop with an error and are listed in `signoff/pending`.
+    make layout                    # draws the auxiliary path, checks DRC and LVS, leaves the extracted netlists in build/extracted
+    make picture                   # redraws doc/aux_path.png from the GDS
+
+`make model-mc` and `make datasheet` are not built yet. They stop with an error and are listed in `signoff/pending`.
+
+## Drawn core
+
+The auxiliary path is drawn by one klayout.db script, `layout/draw.py`, run with the EDA Python (`$PYTHON_EXE`). It draws the cells chopper, aux_ota and ripple_integrator and places and wires them in the cell aux_path, whose schematic is `spice/aux_path.spice`. The GDS goes to `build/layout/` and is never committed. Magic checks DRC with the kit's full rules, KLayout with the kit's deck, and netgen matches every cell against its schematic, all through `signoff run signoff/aux_path.toml`, a configuration of kind analog with the locked rows of the drawn path.
+
+| cell | size (um) | area (um2) | matching |
+|---|---|---|---|
+| chopper | 9.3 x 7.8 | 73 | four transmission gates in a row, used twice as mirror images |
+| aux_ota | 126.8 x 88.7 | 11,247 | input quad A B / B A with dummies on its own filtered well; output branch drawn as a mirror pair about the pin centre line |
+| ripple_integrator | 180.0 x 129.0 | 23,222 | CM3 as eight 2 pF MIM units A B B A / B A A B; input pair A B B A; sinks side by side |
+| aux_path | 357.5 x 136.0 | 48,618 | both choppers and both phase lines as mirror images about aux_ota |
+
+The areas are the `area_um2` figures of the same run. The input chopper sits 8 um from aux_ota and the output chopper 8 um from aux_ota and ripple_integrator, because at 4 um the extraction coupled the phase lines into the folding node of aux_ota and the nulling node of ripple_integrator (see `doc/design_notes.rst`).
+
+Every channel bench simulates the extraction of aux_path in place of the four schematics. Magic extracts each finger as its own transistor, so `saar_sense/fingers.py` joins parallel fingers of one gate, body and length before the benches run, as netgen does in LVS. The joined netlist keeps every capacitance, and it halves the time of a chopped run. A planted layout fault, `tests/faults/output_chopper_phases_swapped.patch`, takes the phase lines of the output chopper from the wrong tracks, and LVS of aux_path must fail on it.
+
+![drawn auxiliary path](doc/aux_path.png)
 
 ## Verification
 
