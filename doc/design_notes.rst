@@ -166,3 +166,36 @@ vdd. The aux outputs are high-impedance nodes that the output chopper
 demodulates, so a supply step coupled into one of them more than into the
 other appears as offset. Deleting the capacitances of the two aux outputs
 from the extracted netlist brought the shift back to 1.5 uV.
+
+Main input pair in triode at 105 C
+----------------------------------
+
+At ff with 1.62 V, 105 C and typical passives, with 0 V common mode, the main
+input pair had 34 mV between drain and source against 113 mV of saturation
+voltage. The input sat at 43 mV, the tail at 0.32 V and the folding nodes at
+0.29 V, because the well on the tail kept |Vth| low and the threshold falls
+further at 105 C. gm5 fell from about 20 uS to 13 uS, the channel loop crossed
+at 48 kHz, and the chopped bandwidth read 46.0 kHz with a gain of 22.0 at
+10 kHz (bandwidth bench at that corner and 0 V, under a scratch configuration
+that defined it). The well of the pair now hangs on VDD through 1 Mohm of
+res_high_po with 2 pF of MIM to ground, as in aux_ota. The body effect lifts
+the tail by 0.13 V to 0.24 V, the pair keeps at least 0.11 V above its
+saturation voltage at the four corners and at the crossing, and gm5 reads
+18.6 to 23.2 uS. The bandwidth at that corner reads 65.2 kHz
+(`signoff sim signoff/saar_sense.toml bandwidth --corner ff_1v62_105`), and
+the corner stays in signoff/saar_sense.toml as ff_1v62_105. Supply rejection
+at 20 kHz reads 46.4 dB at ss_1v62_105, against 45.7 dB with the well on the
+tail. The PMOS
+cascodes of the main-stage mirror (xm7, xm8) are still 63 mV short of
+saturation at ff_1v62_105, which costs main-path gain and no row.
+
+Chopper testbench phase check
+-----------------------------
+
+The phase-map check of the chopper block testbench never ran. ngspice does
+not expand {$lev} inside an if condition, so it warned that the vector
+xl{003}.hi_a did not exist, skipped the comparison and left phase_map_ok at 1.
+signoff counts the warning as a failed run, which showed the fault when the
+testbench was first run under signoff. The two errors are now vectors computed
+before the if. The check reads 1 with the phases as drawn and 0 in a scratch
+copy that drives one chopper from the other phase.

@@ -54,6 +54,16 @@ def chop(data):
             "shift_quarter_uv": (quarter - quiet) * 1e6, "ripple_mvpp": ripple * 1e3}
 
 
+def forced_offset(data):
+    """Offset with a dc offset forced into the main path, and the integrator output split that cancels it."""
+    t = column(data, "time")
+    error = (column(data, "v(out)") - column(data, "v(vref)")) / GAIN
+    offset = settled_mean(t, error, QUIET, PERIOD, WINDOW_PERIODS, AGREEMENT)
+    split = column(data, "v(int_outp)") - column(data, "v(int_outn)")
+    split_mean = period_mean(t, split, QUIET + WINDOW_PERIODS * PERIOD, PERIOD, WINDOW_PERIODS)
+    return {"offset_uv": offset * 1e6, "integrator_split_v": split_mean}
+
+
 def transfer(data):
     """Gain from the -25 mV and +25 mV levels, each averaged over whole periods at its end."""
     t, out = column(data, "time"), column(data, "v(out)")
@@ -106,7 +116,7 @@ def startup(data):
     return {"settle_us": (settling_time(t, out, final, SETTLE_BAND, RAMP_END) - RAMP_END) * 1e6, "final_v": final}
 
 
-BENCHES = {"chop": chop, "transfer": transfer, "psrr": psrr, "bandwidth": bandwidth, "range": range_,
+BENCHES = {"chop": chop, "forced_offset": forced_offset, "transfer": transfer, "psrr": psrr, "bandwidth": bandwidth, "range": range_,
            "supply": supply, "startup": startup}
 
 

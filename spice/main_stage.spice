@@ -7,9 +7,13 @@ xmpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.5
 * input pair
 xmt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 2.5 uA tail
-xm1 fold_a inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2 fold_b inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* lvt in weak inversion for gm5 near 30 uS and a 0.03 V input; well on the tail to keep |vth| low
+xm1 fold_a inn tail well sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 fold_b inp tail well sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* lvt in weak inversion for gm5 near 20 uS and a 0.03 V input
+* well from a filtered vdd, whose body effect keeps the pair out of triode at 105 C and 0.03 V input;
+* the filter keeps supply steps at the chopping frequency off the body
+xrwell vdd well vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcwell well vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * folding sinks
 xmnbp nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

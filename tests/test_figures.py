@@ -50,6 +50,26 @@ def test_chop_needs_its_columns():
         figures.chop(data)
 
 
+def forced_data(offset, split, step=0.0):
+    time = TIME[TIME <= 34e-6]
+    error = offset + step * (time < 31e-6)
+    ripple = np.sin(2 * np.pi * time / 500e-9)
+    return {"time": time, "v(out)": 0.9 + 20 * error + 1e-4 * ripple, "v(vref)": np.full_like(time, 0.9),
+            "v(int_outp)": 0.5 + split / 2 + 0.01 * ripple, "v(int_outn)": 0.5 - split / 2 - 0.01 * ripple}
+
+
+def test_forced_offset_reads_the_offset_and_the_integrator_split():
+    result = figures.forced_offset(forced_data(9.5e-6, 0.26))
+
+    assert result["offset_uv"] == pytest.approx(9.5, abs=1e-3)
+    assert result["integrator_split_v"] == pytest.approx(0.26, rel=1e-6)
+
+
+def test_forced_offset_refuses_an_unsettled_window():
+    with pytest.raises(NotSettled):
+        figures.forced_offset(forced_data(9.5e-6, 0.26, step=5e-6))
+
+
 def test_supply_current_is_positive_from_the_source():
     data = {"time": TIME, "i(vsup)": np.full_like(TIME, -165e-6)}
 

@@ -44,7 +44,10 @@ foreach lev 003 035 060
   let r_hi_b = (v(xl{$lev}.hi_b) - v(xl{$lev}.inb))/idrive
   let r_lo_a = (v(xl{$lev}.lo_a) - v(xl{$lev}.inb))/idrive
   let r_lo_b = (v(xl{$lev}.lo_b) - v(xl{$lev}.ina))/idrive
-  if abs(v(xl{$lev}.hi_a) - v(xl{$lev}.ina)) > split/2 | abs(v(xl{$lev}.lo_a) - v(xl{$lev}.inb)) > split/2
+  * ngspice does not expand {$lev} inside an if condition, so the two errors are vectors first
+  let error_hi = abs(v(xl{$lev}.hi_a) - v(xl{$lev}.ina))
+  let error_lo = abs(v(xl{$lev}.lo_a) - v(xl{$lev}.inb))
+  if error_hi > split/2 | error_lo > split/2
     let map_ok = 0
   end
   let rmax = max(max(r_hi_a, r_hi_b), max(r_lo_a, r_lo_b))
