@@ -1,5 +1,3 @@
-.include aux_path.spice
-
 .subckt opamp vdd vss ib_aux ib_int ib_cor ib_main ph phb inp inn out aux_cmo aux_cmi int_cmo int_cmi
 
 * chopper path
