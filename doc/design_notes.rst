@@ -199,3 +199,10 @@ signoff counts the warning as a failed run, which showed the fault when the
 testbench was first run under signoff. The two errors are now vectors computed
 before the if. The check reads 1 with the phases as drawn and 0 in a scratch
 copy that drives one chopper from the other phase.
+
+The output branch of aux_ota is now drawn once below the centre line of its
+pins and mirrored above it, and every bias line that crosses the output
+tracks reaches as far past one output as past the other. The coupling of each
+aux output to pcas, ncas, pb, vdd and vss now agrees within 0.02 fF between
+the two sides, and the shift reads 1.5 uV with a quiet offset of -3.7 uV in the
+same run at tt_1v80_27.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and who saw only the requirements and the plan. Each row is a failing case
 that they worked by hand, with the fix taken into the plan and the test or run
-that covers it. A second reading of the plan added the last two rows. No limit
-was eased.
+that covers it. A second reading of the plan added rows S1 and S2, and a review
+of the drawn core and the trim state machine added rows L1 to L5. No limit was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +47,13 @@ was eased.
      - costs margin, or the row
      - Duty of 50 +- 0.5 % at the pin, clock_driver within 0.2 %, Vos4 at most
        2 mV at three sigma, bench pulse width of half a period less one edge.
-     - chop; one run at 50.5 % duty on the worst seed outside CI (not run yet)
+     - chop; one run at 50.5 % duty outside CI on mismatch sample 28, whose
+       aux_ota offset of -1.03 mV is the largest of the 30 (a scratch copy
+       of the chop deck with the clock high for 50.5 % of the period, run
+       through `signoff sim` with the leaf cells extracted). It read -30.5 uV
+       at tt_1v80_27 and -26.6 uV at ss_1v62_105, against -10.3 uV and
+       -7.4 uV at 50 %. The other samples stayed within -66.9 to 37.5 uV,
+       so the pin table keeps 50 +- 0.5 %.
    * - R5
      - A chopped run started from a static operating point lies a whole Vos4
        from the chopped state and needs about 140 us to settle at low f_x.
@@ -88,7 +95,10 @@ was eased.
        ac analysis with static choppers does not see.
      - costs a row
      - Bandwidth is measured chopped. C_gate at most 1 pF and R1 of 10 kohm.
-     - bandwidth (chopped transient) at every corner
+     - bandwidth (chopped transient) at every corner, on the extracted
+       aux_path since commit 63e6678: 58.9 kHz at ss_1v62_105, where the
+       schematic read 56.7 kHz before the main input pair moved to its
+       filtered well
    * - R11
      - R1 and R2 in strips of different width move their ratio with the poly
        width bias by about 0.2 %.
@@ -139,10 +149,16 @@ was eased.
        40 dB of stage gain or more (the ripple_integrator block testbench, run by
        hand outside CI, reads +-0.55 V to
        +-0.67 V at the four corners with CM3 of 8 pF, and +-0.44 V at ff with
-       1.62 V and 105 C). The correction range in millivolts of main-path
-       offset has not been measured yet.
-     - block bench of ripple_integrator; a run with 15 mV forced into the
-       main path (not built yet, listed as pending)
+       1.62 V and 105 C). The loop corrects 32 mV of main-path offset at
+       ss_1v62_105 and 37.5 to 39.5 mV at tt_1v80_27 and ss_1v62_0 before the
+       channel offset passes 100 uV (forced_offset runs at 30, 35 and 40 mV
+       outside CI). The main path's own offset, with the correction pair's
+       inputs held equal, is -22.3 to 20.4 mV at three sigma over seeds 1 to
+       30 at tt_1v80_27 and -21.9 to 20.0 mV at ss_1v62_105 (scratch deck
+       outside CI), so the reach leaves about 10 mV of margin.
+     - block bench of ripple_integrator; the correction_range row of the
+       project's configuration (forced_offset, 15 mV either way, every
+       corner, both common modes), worst -25.6 uV at ff_1v62_105
    * - S2
      - A disturbance half a period later reverses the offset shift, so a shift
        that opposes the quiet offset is never seen adding to it.

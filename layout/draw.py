@@ -122,6 +122,23 @@ class Mos:
     pass
 
 
+def flipped(c, y, height, flip):
+    """box and cuts in coordinates from y upwards, or mirrored within height with flip."""
+
+    def ys(v0, v1):
+        return (y + v0, y + v1) if not flip else (y + height - v1, y + height - v0)
+
+    def box(layer, x0, v0, x1, v1):
+        y0, y1 = ys(v0, v1)
+        return c.box(layer, x0, y0, x1, y1)
+
+    def cuts(layer, x0, v0, x1, v1):
+        y0, y1 = ys(v0, v1)
+        c.cuts(layer, x0, y0, x1, y1)
+
+    return box, cuts
+
+
 def mos(c, x, y, kind, w, l, nf=1, join=True, flip=False):
     """Transistor of nf fingers on a diffusion from (x, y), gates vertical.
 
@@ -133,16 +150,7 @@ def mos(c, x, y, kind, w, l, nf=1, join=True, flip=False):
     finger = w / nf
     length = nf * l + (nf + 1) * SD
 
-    def ys(v0, v1):
-        return (y + v0, y + v1) if not flip else (y + finger - v1, y + finger - v0)
-
-    def box(layer, x0, v0, x1, v1):
-        y0, y1 = ys(v0, v1)
-        return c.box(layer, x0, y0, x1, y1)
-
-    def cuts(layer, x0, v0, x1, v1):
-        y0, y1 = ys(v0, v1)
-        c.cuts(layer, x0, y0, x1, y1)
+    box, cuts = flipped(c, y, finger, flip)
 
     box("diff", x, 0, x + length, finger)
     implant = "psdm" if kind.startswith("p") else "nsdm"
@@ -303,16 +311,7 @@ def chopper():
 def aux_ota_group(c, x, y, finger, flip):
     """One group of the input quad: 16 fingers between two dummies, l = 1."""
 
-    def ys(v0, v1):
-        return (y + v0, y + v1) if not flip else (y + finger - v1, y + finger - v0)
-
-    def box(layer, x0, v0, x1, v1):
-        y0, y1 = ys(v0, v1)
-        return c.box(layer, x0, y0, x1, y1)
-
-    def cuts(layer, x0, v0, x1, v1):
-        y0, y1 = ys(v0, v1)
-        c.cuts(layer, x0, y0, x1, y1)
+    box, cuts = flipped(c, y, finger, flip)
 
     length = 18 + 19 * SD
     box("diff", x, 0, x + length, finger)

@@ -51,29 +51,32 @@ Each block is one SPICE subcircuit in `spice/`, kept by hand. The repeated unit 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 79a12b4 (2026-12-23, this machine, 8 cores), read from its `spec/table.md`. Every block was simulated from its SPICE netlist with estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist, and no figure comes from the behavioural model, which is not built yet. Binding rows run at 0 V and 0.3 V common mode at each of the four corners below. Offset and ripple take 30 fixed-seed mismatch samples at every corner.
+Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". No figure comes from the behavioural model, which is not built yet. Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| offset, mean and three sigma (uV) | -100 to 100 | -65.6 (range -65.6 to 56.7) | ss_1v62_105, 0 V | met, schematic |
-| gain error after trim (%) | 0.3 | 0.075 | ff_1v98_0, 0 V | met, schematic |
-| gain error at the corner (%) | 0.5 | 0.173 | ss_1v62_105, 0 V | met, schematic |
-| ripple, worst sample (mV pp) | 2 | 0.135 | ff_1v98_0, 0.3 V | met, schematic |
-| supply rejection at 20 kHz (dB) | 40 | 46.1 | ss_1v62_105, 0 V | met, schematic |
-| closed-loop bandwidth (kHz) | 50 | 56.7 | ss_1v62_105, 0 V | met, schematic |
-| linear range low end at 1.62 V (V) | 0.4 | 0.0004 | ss_1v62_105, 0.3 V | met, schematic |
-| linear range high end at 1.62 V (V) | 1.4 | 1.606 | ss_1v62_105, 0 V | met, schematic |
-| supply current, tt_1v80_27 (uA) | 350 | 166.4 | tt_1v80_27 | met, schematic |
-| gain at the middle code, typical (V/V) | 19.4 to 20.6 | 20.046 | tt_1v80_27, 0.3 V | met, schematic |
-| gain at the middle code, every corner (V/V) | 19.4 to 20.6 | 20.112 (range 19.929 to 20.112) | ss_1v62_105, 0 V | met, schematic |
-| channel loop phase margin (deg) | 45 | 75.9 | ss_1v62_105, 0 V | met, schematic |
-| aux_ota common-mode loop phase margin (deg) | 45 | 111.7 | ff_1v98_0, 0.3 V | met, schematic |
-| ripple_integrator common-mode loop phase margin (deg) | 45 | 119.1 | ff_1v98_0, 0 V | met, schematic |
-| start-up settling to 1 mV (us) | 200 | 25.0 | ss_1v62_105 | met, schematic |
+| offset, mean and three sigma (uV) | -100 to 100 | -79.0 (range -79.0 to 57.3) | ss_1v62_105, 0 V | met, aux_path extracted |
+| gain error after trim (%) | 0.3 | 0.091 | tt_1v80_27, 0.3 V | met, aux_path extracted |
+| gain error at the corner (%) | 0.5 | 0.310 | ss_1v62_105, 0.3 V | met, aux_path extracted |
+| ripple, worst sample (mV pp) | 2 | 0.139 | ff_1v98_0, 0.3 V | met, aux_path extracted |
+| supply rejection at 20 kHz (dB) | 40 | 46.4 | ss_1v62_105, 0.3 V | met, aux_path extracted |
+| closed-loop bandwidth (kHz) | 50 | 58.9 | ss_1v62_105, 0.3 V | met, aux_path extracted |
+| linear range low end at 1.62 V (V) | 0.4 | 0.0034 | ff_1v62_105, 0 V | met, aux_path extracted |
+| linear range high end at 1.62 V (V) | 1.4 | 1.606 | ss_1v62_105, 0 V | met, aux_path extracted |
+| supply current, tt_1v80_27 (uA) | 350 | 167.6 | tt_1v80_27 | met, aux_path extracted |
+| gain at the middle code, typical (V/V) | 19.4 to 20.6 | 20.025 | tt_1v80_27, 0.3 V | met, aux_path extracted |
+| gain at the middle code, every corner (V/V) | 19.4 to 20.6 | 19.659 (range 19.659 to 20.025) | ff_1v62_105, 0 V | met, aux_path extracted |
+| channel loop phase margin (deg) | 45 | 78.4 | ss_1v62_105, 0.3 V | met, aux_path extracted |
+| aux_ota common-mode loop phase margin (deg) | 45 | 107.8 | ss_1v62_0, 0 V | met, aux_path extracted |
+| ripple_integrator common-mode loop phase margin (deg) | 45 | 116.6 | ff_1v98_0, 0 V | met, aux_path extracted |
+| start-up settling to 1 mV (us) | 200 | 32.8 | ff_1v62_105 | met, aux_path extracted |
+| correction range, offset with 15 mV forced either way into the main path (uV, own row) | -100 to 100 | -25.6 (range -25.6 to 19.5) | ff_1v62_105, 0 V | met, aux_path extracted |
 | model bandwidth against the transistors (%) | 15 | not measured | | pending, no model yet |
-| noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 86.5 (range 74.0 to 86.5) | ss_1v62_105 | missed, schematic |
-| distance from VDD sourcing 1 mA (mV, stretch) | 200 | 159.1 | ss_1v62_105 | met, schematic |
-| distance from ground sinking 1 mA (mV, stretch) | 200 | 189.2 | ss_1v62_105 | met, schematic |
+| noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 104.7 (range 74.8 to 104.7) | ff_1v62_105 | missed, aux_path extracted |
+| distance from VDD sourcing 1 mA (mV, stretch) | 200 | 158.6 | ss_1v62_105 | met, aux_path extracted |
+| distance from ground sinking 1 mA (mV, stretch) | 200 | 186.9 | ss_1v62_105 | met, aux_path extracted |
+
+The rows of the drawn path alone come from `signoff run signoff/aux_path.toml` at commit 5fb2b87, whose layout is that of 63e6678, which ended SIGNOFF PASS: zero DRC errors in Magic and KLayout and an LVS match for all four cells, the planted layout fault caught, and the phase margins of the aux_ota and ripple_integrator common-mode loops at least 111.1 and 119.3 degrees over the four corners and both common modes.
 
 The noise row is a stretch row and gates nothing. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the chopped channel is an estimate from `.noise` with the choppers held static. Most of it is flicker noise of the NMOS folding sinks of aux_ota.
 
@@ -83,6 +86,9 @@ The noise row is a stretch row and gates nothing. ngspice has no periodic noise 
 | ss_1v62_105 | ss | 1.62 V | 105 C | high |
 | ss_1v62_0 | ss | 1.62 V | 0 C | high |
 | ff_1v98_0 | ff | 1.98 V | 0 C | low |
+| ff_1v62_105 | ff | 1.62 V | 105 C | typical |
+
+The last corner is the project's own. It is a crossing of the specification's ranges where the main input pair once fell into triode (see `doc/design_notes.rst`), and every row without samples runs there too.
 
 ## Use
 
@@ -131,10 +137,12 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 | startup | transient, VDD ramp over 10 us, clock from the end of the ramp | settle_us |
 | noise | .noise, choppers static | en_1k_nv |
 | swing | dc, 1 mA sourced and sunk with the input overdriven | high_mv, low_mv |
+| forced_offset | transient, chopping on, quiet supply, zero input, with 15 mV either way in series with one gate of the main input pair | offset_uv (own row correction_range) |
+| aux_path (signoff/aux_path.toml) | ac on the drawn path alone, fed from 9.5 kohm at the amplifier common mode, loaded by correction_stage and the nested Miller capacitor and its twin, choppers static, Tian probes in both common-mode loops | aux_cmfb_pm_deg, integrator_cmfb_pm_deg |
 
-The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. One planted circuit fault, `tests/faults/nested_miller_swapped.patch`, puts the nested Miller capacitor on the wrong integrator input, and signoff checks that the transfer_typical row then fails. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
+The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. One planted circuit fault, `tests/faults/nested_miller_swapped.patch`, puts the nested Miller capacitor on the wrong integrator input, and signoff checks that the transfer_typical row then fails. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
-One chop run at tt_1v80_27 takes 14,070 time points and 36 s on one core (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`). The whole `signoff run` above took 18 min 21 s on 8 cores and 139 core-minutes, of which the 240 chop runs are most, so a 2-core machine needs about 70 minutes.
+One chop run at tt_1v80_27 takes 28 s on one core with the joined extraction of aux_path and 24 s on the schematic (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`, with and without `--schematic`). Magic's own extraction, one transistor a finger, took 52 s. The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI_TALLY
 
 ## Documents
 
