@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := chopper aux_ota ripple_integrator aux_path
 CORNER ?= tt_1v80_27
 SEED ?= 7
-CHANNEL_BENCHES := chop transfer trim psrr bandwidth range supply stability startup noise swing
+CHANNEL_BENCHES := chop forced_offset transfer trim psrr bandwidth range supply stability startup noise swing
 
 .PHONY: all sim trim test pytest signoff pending layout gds picture model-mc datasheet clean
 
