@@ -206,3 +206,29 @@ tracks reaches as far past one output as past the other. The coupling of each
 aux output to pcas, ncas, pb, vdd and vss now agrees within 0.02 fF between
 the two sides, and the shift reads 1.5 uV with a quiet offset of -3.7 uV in the
 same run at tt_1v80_27.
+
+Path crossover and reach with the drawn path
+--------------------------------------------
+
+The path crossover f_x = gm2 gm4 / (2 pi CM3 gm5), taken from operating-point
+transconductances on the schematic, reads 41 kHz at ss_1v62_105 and 43 to
+44 kHz at ss_1v62_0, but 52 to 53 kHz at tt_1v80_27 and 63 to 65 kHz at
+ff_1v98_0 (71 to 73 kHz at ss with low passives). This is above the plan's 25
+to 45 kHz and was so before the main input pair moved to its filtered well
+(55 and 69 kHz then). The correction pair gives about 1.1 uS differential.
+Lowering gm2 by 1.45 times would bring f_x into the window, but it would also
+cut the correction reach. With the extracted path the loop corrects 32.1 mV
+of main-path offset at ss_1v62_105 and 37.5 mV at tt_1v80_27 before the
+channel offset passes 100 uV, against a main-path offset of -22.3 to 20.4 mV
+at three sigma over seeds 1 to 30 at tt_1v80_27 (forced_offset runs at 30 to
+60 mV and a scratch deck with the correction inputs tied, outside CI). On the
+schematic the reach was about 57 mV at tt_1v80_27. Extracting aux_ota alone
+doubles the offset left at 40 mV forced, so the parasitic capacitance of the
+aux outputs is the likely cause, which has not been confirmed. f_x stays
+outside the plan's window. Every row holds, including the loop phase margin
+of at least 78 degrees.
+
+At ff with 1.62 V and 105 C, gm4 reads 44.7 uS against the 50 uS target and
+the integrator window +-0.445 V against +-0.5 V, on the schematic block
+testbenches run by hand. Both are block targets, and every row holds at that
+corner.

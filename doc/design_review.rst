@@ -48,12 +48,14 @@ eased.
      - Duty of 50 +- 0.5 % at the pin, clock_driver within 0.2 %, Vos4 at most
        2 mV at three sigma, bench pulse width of half a period less one edge.
      - chop; one run at 50.5 % duty outside CI on mismatch sample 28, whose
-       aux_ota offset of -1.03 mV is the largest of the 30 (a scratch copy
-       of the chop deck with the clock high for 50.5 % of the period, run
-       through `signoff sim` with the leaf cells extracted). It read -30.5 uV
-       at tt_1v80_27 and -26.6 uV at ss_1v62_105, against -10.3 uV and
-       -7.4 uV at 50 %. The other samples stayed within -66.9 to 37.5 uV,
-       so the pin table keeps 50 +- 0.5 %.
+       aux_ota offset of -1.03 mV is the largest of seeds 1 to 30, with the
+       extracted aux_path (a scratch copy of the chop deck with the clock high
+       for 50.5 % of the period, run through `signoff sim` at 0 V common
+       mode). It read -30.5 uV at tt_1v80_27 and -26.6 uV at ss_1v62_105,
+       against -10.3 uV and -7.5 uV at 50 %. Over 28 samples the shift is
+       15.8 to 16.9 uV per mV of Vos4, about 1.6 times (2d - 1) Vos4, and the
+       three-sigma offset at 50.5 % reaches -92.3 uV at ss_1v62_105, so the
+       pin table keeps 50 +- 0.5 % with little margin.
    * - R5
      - A chopped run started from a static operating point lies a whole Vos4
        from the chopped state and needs about 140 us to settle at low f_x.
