@@ -308,6 +308,18 @@ def chopper():
     return c
 
 
+def aux_ota_chain(c, x, y, lengths, first):
+    """Series strips of w = 0.35 from y upwards, joined at alternate ends starting with end first (0 bottom)."""
+    heads = [resistor(c, x + k * 0.83, y, 0.35, length) for k, length in enumerate(lengths)]
+    resistor_marks(c, x, y, x + (len(lengths) - 1) * 0.83 + 0.35, y + max(lengths))
+    for k in range(len(lengths) - 1):
+        side = (k + first) % 2
+        one, other = heads[k][side], heads[k + 1][side]
+        bar = one[1] if side == 0 else min(one[3], other[3]) - 0.3
+        c.box("met1", one[0], bar, other[2], bar + 0.3)
+    return heads
+
+
 def aux_ota_group(c, x, y, finger, flip):
     """One group of the input quad: 16 fingers between two dummies, l = 1."""
 
@@ -700,15 +712,7 @@ def aux_ota():
 
     # reference divider, refd at the top of the first strip, ref at the fifth, vss at the last
     rx = x + 7.15
-    heads = []
-    for k in range(21):
-        heads.append(resistor(c, rx + k * 0.83, 3.15, 0.35, 38 if k < 5 else 37.5))
-    resistor_marks(c, rx, 3.15, rx + 20 * 0.83 + 0.35, 41.15)
-    for k in range(20):
-        side = 0 if k % 2 == 0 else 1
-        one, other = heads[k][side], heads[k + 1][side]
-        y = one[1] if side == 0 else other[3] - 0.3
-        c.box("met1", one[0], y, other[2], y + 0.3)
+    heads = aux_ota_chain(c, rx, 3.15, [38] * 5 + [37.5] * 16, 0)
     # refd reaches the divider under the outputs, and an open stub over them mirrors it
     for y in (41.6, height - 41.6):
         via1(c, refd_x, y)
@@ -720,15 +724,7 @@ def aux_ota():
     c.box("met1", last[0], 0, last[2], last[3])
 
     # well filter resistor, vdd at the top of the last strip, well at the first
-    heads = []
-    for k in range(27):
-        heads.append(resistor(c, rx + k * 0.83, 48.0, 0.35, 37.035))
-    resistor_marks(c, rx, 48.0, rx + 26 * 0.83 + 0.35, 85.035)
-    for k in range(26):
-        side = 1 if k % 2 == 0 else 0
-        one, other = heads[k][side], heads[k + 1][side]
-        y = one[1] if side == 0 else one[3] - 0.3
-        c.box("met1", one[0], y, other[2], y + 0.3)
+    heads = aux_ota_chain(c, rx, 48.0, [37.035] * 27, 1)
     last = heads[26][1]
     c.box("met1", last[0], last[1], last[2], height - 0.3)
 
