@@ -142,7 +142,7 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 
 The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. One planted circuit fault, `tests/faults/nested_miller_swapped.patch`, puts the nested Miller capacitor on the wrong integrator input, and signoff checks that the transfer_typical row then fails. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
-One chop run at tt_1v80_27 takes 28 s on one core with the joined extraction of aux_path and 24 s on the schematic (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`, with and without `--schematic`). Magic's own extraction, one transistor a finger, took 52 s. The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 45b252b with an empty HOME) took 25 min 50 s and 188 core-minutes on 8 cores: 151 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN on the pending rows alone, with the same figures as at 63e6678). CI aims at 30 minutes on 8 cores and meets it there. A 2-core machine needs about 95 minutes, because the chop runs of the locked offset and ripple rows, 240 transients with 30 mismatch samples at four corners and two common modes, are three quarters of the work.
+One chop run at tt_1v80_27 takes 28 s on one core with the joined extraction of aux_path and 24 s on the schematic (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`, with and without `--schematic`). Magic's own extraction, one transistor a finger, took 52 s. The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 15a9154 with an empty HOME) took 27 min 14 s and 205 core-minutes on 8 cores: 151 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN on the pending rows alone, with the same figures as at 63e6678; the run at 45b252b took 25 min 50 s). CI aims at 30 minutes on 8 cores and meets it there. A 2-core machine needs about 95 minutes, because the chop runs of the locked offset and ripple rows, 240 transients with 30 mismatch samples at four corners and two common modes, are three quarters of the work.
 
 ## Documents
 
