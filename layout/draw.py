@@ -105,6 +105,11 @@ def wire(c, layer, points, width):
         c.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
 
+def centre(shape):
+    """x of the middle of a shape (x0, y0, x1, y1)."""
+    return (shape[0] + shape[2]) / 2
+
+
 def li_met1(c, x0, y0, x1, y1):
     """li1 strip with mcons and met1 over it, both as long as the strip."""
     c.box("li", x0, y0, x1, y1)
@@ -197,7 +202,7 @@ def mos(c, x, y, kind, w, l, nf=1, join=True, flip=False):
         middle = y + finger / 2
         drains = columns[1::2]
         for column in drains:
-            via1(c, (column[0] + column[2]) / 2, middle)
+            via1(c, centre(column), middle)
         device.drain = c.box("met2", drains[0][0] - 0.03, middle - 0.16, drains[-1][2] + 0.03, middle + 0.16)
     return device
 
@@ -273,13 +278,13 @@ def chopper():
         n = mos(c, x, yn, "nfet", 0.5, 0.15, flip=True)
         p = mos(c, x, yp, "pfet", 0.5, 0.15)
         for column, net in zip(n.columns, (left, right)):
-            cx = (column[0] + column[2]) / 2
+            cx = centre(column)
             c.box("met1", column[0], yn + 0.5, column[2], yp)
             track = tracks["in"] if net.startswith("in") else tracks[net]
             via1(c, cx, track)
             ends.setdefault(net, []).append(cx)
         for device, net, track in ((n, ngate, tracks[ngate]), (p, pgate, tracks[pgate + "_top"])):
-            cx = (device.gate[0] + device.gate[2]) / 2
+            cx = centre(device.gate)
             c.box("met1", cx - 0.13, min(device.gate[1], track), cx + 0.13, max(device.gate[3], track))
             via1(c, cx, track)
 
@@ -380,7 +385,7 @@ def aux_ota():
         return entry[0]
 
     def drop(name, net, shape, x=None):
-        x = (shape[0] + shape[2]) / 2 if x is None else x
+        x = centre(shape) if x is None else x
         y = tracks[name, net][0]
         c.box("met1", x - 0.13, min(y, shape[1]), x + 0.13, max(y, shape[3]))
         reach(name, net, x)
@@ -399,7 +404,7 @@ def aux_ota():
             c.box("met1", gate[2] - 0.3, drain[3] - 0.3, drain[2], gate[3])
 
     def hop(shape, y0, y1):
-        x = (shape[0] + shape[2]) / 2
+        x = centre(shape)
         via1(c, x, y0)
         c.box("met2", x - 0.16, min(y0, y1) - 0.16, x + 0.16, max(y0, y1) + 0.16)
         return x
@@ -463,7 +468,7 @@ def aux_ota():
     y_inp, y_inn = middle + 0.4, middle - 0.4
     (_, bottom_a), (_, bottom_b) = rows[0]
     (_, top_a), (_, top_b) = rows[1]
-    centres = [(top_a[0] + top_a[2]) / 2, (top_b[0] + top_b[2]) / 2]
+    centres = [centre(top_a), centre(top_b)]
     for bar, x, y in ((top_a, centres[0] - 1, y_inp), (top_b, centres[1] - 1, y_inn),
                       (bottom_a, centres[0] + 1, y_inn), (bottom_b, centres[1] + 1, y_inp)):
         c.box("met1", x - 0.13, min(y, bar[1]), x + 0.13, max(y, bar[3]))
@@ -482,7 +487,7 @@ def aux_ota():
     for row, y_row, row_sides in zip(rows, (yb0, yt0), sides):
         y = y_row + finger / 2
         for (columns, _), (net, side) in zip(row, row_sides):
-            xs = [(columns[j][0] + columns[j][2]) / 2 for j in range(2, 17, 2)] + [fold_x[side]]
+            xs = [centre(columns[j]) for j in range(2, 17, 2)] + [fold_x[side]]
             for x in xs:
                 via1(c, x, y)
             c.box("met2", min(xs) - 0.16, y - 0.16, max(xs) + 0.16, y + 0.16)
@@ -592,9 +597,6 @@ def aux_ota():
 
         def place(x, kind, l):
             return mos(c, x, height - row_y - 4 if upper else row_y, kind, 4, l, flip=upper)
-
-        def centre(shape):
-            return (shape[0] + shape[2]) / 2
 
         def strip(x, kind):
             y0, y1 = sorted((my(row_y), my(row_y + 4)))
@@ -771,10 +773,6 @@ def integrator_riser(c, x, y0, y1):
     return c.box("met1", x - 0.15, min(y0, y1), x + 0.15, max(y0, y1))
 
 
-def integrator_centre(shape):
-    return (shape[0] + shape[2]) / 2
-
-
 def integrator_join(c, first, second):
     """met1 across two resistor heads at the same height."""
     c.box("met1", first[0], max(first[1], second[1]), second[2], min(first[3], second[3]))
@@ -843,7 +841,7 @@ def ripple_integrator():
                    ("outp", control.box[3] - 3.4, [control.columns[2]]),
                    ("outn", control.box[3] - 2.4, [control.columns[0], control.columns[4]])]
     for net, y, columns in nmos_tracks:
-        xs = [integrator_centre(column) for column in columns]
+        xs = [centre(column) for column in columns]
         if net == "nb":
             xs.append(x_nb)
         if net == "cmo":
@@ -918,13 +916,13 @@ def ripple_integrator():
     x = ax
     for name in "ABBA" * 4:
         unit = mos(c, x, y_p, "pfet_lvt", 25, 2, nf=2, join=False, flip=True)
-        xg = integrator_centre(unit.gate)
+        xg = centre(unit.gate)
         y = upper["inp" if name == "A" else "inn"]
         integrator_riser(c, xg, y, unit.gate[3])
         via1(c, xg, y)
         for column in (unit.columns[0], unit.columns[2]):
             c.box("met1", column[0], column[3], column[2], y_tail)
-        xd = integrator_centre(unit.columns[1])
+        xd = centre(unit.columns[1])
         via1(c, xd, y_drain[name])
         drains[name].append(xd)
         x = unit.box[2] - SD
@@ -938,12 +936,12 @@ def ripple_integrator():
     for name, net in (("A", "outn"), ("B", "outp")):
         cascode = mos(c, x, y_p, "pfet_lvt", 50, 0.5, nf=4, join=False, flip=True)
         for column in cascode.columns[0::2]:
-            via1(c, integrator_centre(column), y_drain[name])
-            drains[name].append(integrator_centre(column))
-        outputs[net] = [integrator_centre(column) for column in cascode.columns[1::2]]
+            via1(c, centre(column), y_drain[name])
+            drains[name].append(centre(column))
+        outputs[net] = [centre(column) for column in cascode.columns[1::2]]
         for xo in outputs[net]:
             via1(c, xo, y_out[net])
-        xg = integrator_centre(cascode.gate)
+        xg = centre(cascode.gate)
         integrator_riser(c, xg, y_pcas, cascode.gate[3])
         via1(c, xg, y_pcas)
         outputs.setdefault("pcas", []).append(xg)
@@ -965,7 +963,7 @@ def ripple_integrator():
         device = mos(c, x, y_b, "pfet", 8 * fingers, 4, nf=fingers, flip=True)
         if fingers == 1:
             c.box("met1", device.columns[0][0], device.columns[0][3], device.columns[0][2], y_b + 8.3)
-            via1(c, integrator_centre(device.columns[1]), y_b + 4)
+            via1(c, centre(device.columns[1]), y_b + 4)
         row.append((net, device))
         x = device.box[2] + 1.0
     row_right = x - 1.0
@@ -983,7 +981,7 @@ def ripple_integrator():
                    "cm_s3": y_p + 10.2, "cm_s4": y_p + 11.0}
     ends = {}
     for net, device in row:
-        xs = [integrator_centre(column) for column in device.columns[1::2]]
+        xs = [centre(column) for column in device.columns[1::2]]
         if net != "tail":
             xs = xs[:1]
         y = {"tail": y_tail, "ib": y_bar}.get(net, bias_tracks.get(net))
@@ -1021,7 +1019,7 @@ def ripple_integrator():
     xr1, xr2, xr3 = groups["xr1"], groups["xr2"], groups["xr3"]
     integrator_join(c, xr2[0][1], xr1[0][1])
     pcas_heads = [xr3[-1][0], xr2[0][0]]
-    pcas_vias = [(integrator_centre(head), head[3] - 0.4) for head in pcas_heads]
+    pcas_vias = [(centre(head), head[3] - 0.4) for head in pcas_heads]
     for xv, yv in pcas_vias:
         via1(c, xv, yv)
     c.box("met2", pcas_vias[0][0] - 0.16, min(v[1] for v in pcas_vias) - 0.16,
@@ -1029,12 +1027,12 @@ def ripple_integrator():
     x_pcas = pcas_vias[0][0]
     c.box("met2", x_pcas - 0.16, pcas_vias[0][1], x_pcas + 0.16, y_pcas)
     integrator_track(c, y_pcas, min(outputs["pcas"]) - 0.16, x_pcas + 0.16)
-    x_ref = integrator_centre(xr1[0][1])
+    x_ref = centre(xr1[0][1])
     y_ref = xr1[0][1][3] - 0.4
     via1(c, x_ref, y_ref)
     refd_head = xr1[-1][1]
-    via1(c, integrator_centre(refd_head), y_ref)
-    integrator_track(c, y_ref, integrator_centre(refd_head) - 0.16, lines["refd"] + 0.16)
+    via1(c, centre(refd_head), y_ref)
+    integrator_track(c, y_ref, centre(refd_head) - 0.16, lines["refd"] + 0.16)
     reach["refd"].append(y_ref)
 
     # xcr below the strips, bottom plate to vss on its left
@@ -1054,15 +1052,15 @@ def ripple_integrator():
     vss_head = xr3[0][0]
     y_jog = min(head[0][1] for head in xr2 + groups["xrd1"]) - 0.5
     integrator_riser(c, x_tie, 0.8, y_jog + 0.15)
-    c.box("met1", integrator_centre(vss_head) - 0.15, y_jog - 0.15, x_tie + 0.15, y_jog + 0.15)
-    integrator_riser(c, integrator_centre(vss_head), y_jog - 0.15, vss_head[1] + 0.3)
+    c.box("met1", centre(vss_head) - 0.15, y_jog - 0.15, x_tie + 0.15, y_jog + 0.15)
+    integrator_riser(c, centre(vss_head), y_jog - 0.15, vss_head[1] + 0.3)
 
     # nulling resistors: bottom heads to the null lines, top heads across to the outputs
     for k, net in enumerate(("null_a", "null_b")):
         head = nulling[net][0]
         y = head[1] + 0.5 + 0.9 * k
-        via1(c, integrator_centre(head), y)
-        integrator_track(c, y, x_null[net] - 0.16, integrator_centre(head) + 0.16)
+        via1(c, centre(head), y)
+        integrator_track(c, y, x_null[net] - 0.16, centre(head) + 0.16)
         via1(c, x_null[net], y)
     x_turn = block_right + 0.6
     for k, net in enumerate(("outp", "outn")):
@@ -1098,14 +1096,14 @@ def ripple_integrator():
         integrator_riser(c, xt, y, y_s + 0.5)
         via1(c, xt, y)
         source_xs[net] = [xt]
-        xg = integrator_centre(sense.gate)
+        xg = centre(sense.gate)
         if gate == "ref":
             via1(c, xg, y_ref_gate)
             ref_gates.append(xg)
         else:
             integrator_riser(c, xg, y_out[gate], sense.gate[3])
             via1(c, xg, y_out[gate])
-        xd = integrator_centre(sense.columns[1])
+        xd = centre(sense.columns[1])
         integrator_riser(c, xd, sense.columns[1][3] - 0.5, drain_tracks[drain])
         via1(c, xd, drain_tracks[drain])
         drain_xs[drain].append(xd)
@@ -1119,7 +1117,7 @@ def ripple_integrator():
     # degeneration resistor ends up to the cm_s tracks
     xrd1, xrd2 = groups["xrd1"], groups["xrd2"]
     for net, head in (("cm_s1", xrd1[0][1]), ("cm_s2", xrd1[-1][1]), ("cm_s3", xrd2[0][1]), ("cm_s4", xrd2[-1][1])):
-        xh = integrator_centre(head)
+        xh = centre(head)
         integrator_riser(c, xh, head[3] - 0.5, bias_tracks[net])
         via1(c, xh, bias_tracks[net])
         source_xs[net].append(xh)
@@ -1173,11 +1171,11 @@ def aux_path():
     # one centre line through both choppers and the signal pins of both leaves
     ota_mid = (pin_y(ota, "inp") + pin_y(ota, "inn")) / 2
     int_mid = (pin_y(integrator, "inp") + pin_y(integrator, "inn")) / 2
-    centre = max(floor + ota_mid, floor + int_mid, floor + 3.95)
-    chop_y = centre - 3.95
-    ota_x, ota_y = left + chop_w + gap, centre - ota_mid
+    centre_y = max(floor + ota_mid, floor + int_mid, floor + 3.95)
+    chop_y = centre_y - 3.95
+    ota_x, ota_y = left + chop_w + gap, centre_y - ota_mid
     mirror_x = ota_x + ota_w + gap + chop_w
-    int_x, int_y = mirror_x + gap, centre - int_mid
+    int_x, int_y = mirror_x + gap, centre_y - int_mid
     c.place(chop, left, chop_y)
     c.place(ota, ota_x, ota_y)
     c.place(chop, mirror_x, chop_y, mirror_x=True)
