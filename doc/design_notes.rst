@@ -137,35 +137,51 @@ passing 1 pF a gate. Its noise at 1 kHz with the choppers static is about
 line, mostly flicker noise of the NMOS folding sinks. The integrator window at
 ff with 1.62 V and 105 C is +-0.44 V against +-0.5 V. These figures come from
 the block testbenches in benches/blocks/ run by hand outside CI.
+Run again through signoff at commit b31008d (`signoff sim` of a scratch
+configuration that lists the aux_ota testbench, 30 mismatch samples), the
+same testbench reads -1.74 to 1.64 mV of aux_ota offset at three sigma, inside
+the 2 mV target. The two figures come from different mismatch draws, and the
+later one is the one on record.
 
 Phase lines coupling into the folding and nulling nodes
 -------------------------------------------------------
 
 The first extraction of aux_path, with 4 um between each chopper and its
-neighbours, read a quiet offset of -15.8 uV with no mismatch at tt_1v80_27,
-against 0.05 uV on the schematic (`signoff sim signoff/saar_sense.toml chop
---corner tt_1v80_27 --samples 0`, with and without `--schematic`). The
-extraction coupled ph into the aux_ota folding node fold_a (0.05 fF) and into
-the integrator node null_b (0.27 fF), each on one side only. A phase edge
-injected into fold_a is a current of alternating sign, which the output
-chopper turns into a dc error of 2 fch C dV / gm4, about 7 uV for 0.05 fF.
-Deleting these capacitances one group at a time from the extracted netlist
-moved the quiet offset to -4.4 uV for fold_a alone and to 0.03 uV for every
-phase-line capacitance. With 8 um between each chopper and its neighbours,
-the extraction holds no phase-line capacitance to any inner node of aux_ota or
-ripple_integrator, and the same run reads -3.8 uV.
+neighbours (the layout of commit 4bcc23b), read a quiet offset of -15.8 uV
+with no mismatch at tt_1v80_27, against 0.05 uV on the schematic (`signoff sim
+signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`, with and
+without `--schematic`). The extraction coupled ph into the aux_ota folding
+node fold_a (0.05 fF) and into the integrator node null_b (0.27 fF), each on
+one side only. A phase edge injected into fold_a is a current of alternating
+sign, which the output chopper turns into a dc error of 2 fch C dV / gm4,
+about 7 uV for 0.05 fF. Deleting these capacitances one group at a time from
+the extracted netlist moved the quiet offset to -4.4 uV for fold_a alone and
+to 0.03 uV for every phase-line capacitance. With 8 um between each chopper
+and its neighbours (the layout of commit 45cd612), the extraction holds no
+phase-line capacitance to any inner node of aux_ota or ripple_integrator, and
+the same run reads -3.8 uV.
 
 Aux outputs that saw the supply unevenly
 ----------------------------------------
 
-The same runs showed the offset moving by 14 uV with the supply square wave a
-quarter period after the clock edge, against 1.4 uV on the schematic. In the
-extraction of aux_ota, outp coupled 5.4 fF to the PMOS cascode bias pcas and
-0.7 fF to vdd, and outn 4.0 fF to the NMOS cascode bias ncas and 0.4 fF to
-vdd. The aux outputs are high-impedance nodes that the output chopper
-demodulates, so a supply step coupled into one of them more than into the
-other appears as offset. Deleting the capacitances of the two aux outputs
-from the extracted netlist brought the shift back to 1.5 uV.
+The run on the layout of commit 45cd612 showed the offset moving by 14 uV with
+the supply square wave a quarter period after the clock edge, against 1.4 uV
+on the schematic. In that extraction of aux_ota, outp coupled 5.4 fF to the
+PMOS cascode bias pcas and 0.7 fF to vdd, and outn 4.0 fF to the NMOS cascode
+bias ncas and 0.4 fF to vdd. The aux outputs are high-impedance nodes that the
+output chopper demodulates, so a supply step coupled into one of them more
+than into the other appears as offset. Deleting the capacitances of the two
+aux outputs from the extracted netlist brought the shift back to 1.5 uV.
+
+The output branch of aux_ota is now drawn once below the centre line of its
+pins and mirrored above it, and every bias line that crosses the output
+tracks reaches as far past one output as past the other. In the extraction
+of aux_ota from `make layout` at commit b31008d, the coupling of each aux
+output to pcas, ncas, pb, vdd and vss agrees within 0.02 fF between the two
+sides. The chop run at tt_1v80_27 with no mismatch on that commit reads a
+shift of 1.5 uV and a quiet offset of -3.7 uV (`signoff sim
+signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`), and 1.4 uV
+and 0.05 uV with `--schematic`.
 
 Main input pair in triode at 105 C
 ----------------------------------
@@ -175,19 +191,23 @@ input pair had 34 mV between drain and source against 113 mV of saturation
 voltage. The input sat at 43 mV, the tail at 0.32 V and the folding nodes at
 0.29 V, because the well on the tail kept |Vth| low and the threshold falls
 further at 105 C. gm5 fell from about 20 uS to 13 uS, the channel loop crossed
-at 48 kHz, and the chopped bandwidth read 46.0 kHz with a gain of 22.0 at
-10 kHz (bandwidth bench at that corner and 0 V, under a scratch configuration
-that defined it). The well of the pair now hangs on VDD through 1 Mohm of
-res_high_po with 2 pF of MIM to ground, as in aux_ota. The body effect lifts
-the tail by 0.13 V to 0.24 V, the pair keeps at least 0.11 V above its
-saturation voltage at the four corners and at the crossing, and gm5 reads
-18.6 to 23.2 uS. The bandwidth at that corner reads 65.2 kHz
-(`signoff sim signoff/saar_sense.toml bandwidth --corner ff_1v62_105`), and
-the corner stays in signoff/saar_sense.toml as ff_1v62_105. Supply rejection
-at 20 kHz reads 46.4 dB at ss_1v62_105, against 45.7 dB with the well on the
-tail. The PMOS
+at 48 kHz, and the chopped bandwidth read 46.0 kHz with a gain of 22.0 at 10
+kHz (bandwidth bench at that corner and 0 V on the circuit of commit 51a021b,
+under a scratch configuration that defined the corner, with the operating
+point of the same run). The well of the pair now hangs on VDD through 1 Mohm
+of res_high_po with 2 pF of MIM to ground, as in aux_ota. The body effect
+lifts the tail by 0.13 V to 0.24 V, the pair keeps at least 0.11 V above its
+saturation voltage at the four corners and at the crossing, and gm5 reads 18.6
+to 23.2 uS (operating points of the bandwidth bench at each corner on the
+circuit of commit 63e6678, outside CI). The bandwidth at that corner reads
+65.2 kHz at 0 V common mode in `signoff run signoff/saar_sense.toml` at commit
+63e6678 and in CI at commit 15a9154, and the corner stays in
+signoff/saar_sense.toml as ff_1v62_105. Supply rejection at 20 kHz reads 46.4
+dB at ss_1v62_105 in the same runs, against 45.7 dB with the well on the tail
+(psrr bench at that corner on the circuit of commit 51a021b). The PMOS
 cascodes of the main-stage mirror (xm7, xm8) are still 63 mV short of
-saturation at ff_1v62_105, which costs main-path gain and no row.
+saturation at ff_1v62_105 in those operating points, which costs main-path
+gain and no row.
 
 Chopper testbench phase check
 -----------------------------
@@ -200,35 +220,43 @@ testbench was first run under signoff. The two errors are now vectors computed
 before the if. The check reads 1 with the phases as drawn and 0 in a scratch
 copy that drives one chopper from the other phase.
 
-The output branch of aux_ota is now drawn once below the centre line of its
-pins and mirrored above it, and every bias line that crosses the output
-tracks reaches as far past one output as past the other. The coupling of each
-aux output to pcas, ncas, pb, vdd and vss now agrees within 0.02 fF between
-the two sides, and the shift reads 1.5 uV with a quiet offset of -3.7 uV in the
-same run at tt_1v80_27.
-
 Path crossover and reach with the drawn path
 --------------------------------------------
 
 The path crossover f_x = gm2 gm4 / (2 pi CM3 gm5), taken from operating-point
-transconductances on the schematic, reads 41 kHz at ss_1v62_105 and 43 to
-44 kHz at ss_1v62_0, but 52 to 53 kHz at tt_1v80_27 and 63 to 65 kHz at
-ff_1v98_0 (71 to 73 kHz at ss with low passives). This is above the plan's 25
-to 45 kHz and was so before the main input pair moved to its filtered well
-(55 and 69 kHz then). The correction pair gives about 1.1 uS differential.
-Lowering gm2 by 1.45 times would bring f_x into the window, but it would also
-cut the correction reach. With the extracted path the loop corrects 32.1 mV
-of main-path offset at ss_1v62_105 and 37.5 mV at tt_1v80_27 before the
-channel offset passes 100 uV, against a main-path offset of -22.3 to 20.4 mV
-at three sigma over seeds 1 to 30 at tt_1v80_27 (forced_offset runs at 30 to
-60 mV and a scratch deck with the correction inputs tied, outside CI). On the
-schematic the reach was about 57 mV at tt_1v80_27. Extracting aux_ota alone
-doubles the offset left at 40 mV forced, so the parasitic capacitance of the
-aux outputs is the likely cause, which has not been confirmed. f_x stays
+transconductances on the schematic of commit 63e6678 outside CI, reads 41 kHz
+at ss_1v62_105 and 43 to 44 kHz at ss_1v62_0, but 52 to 53 kHz at tt_1v80_27
+and 63 to 65 kHz at ff_1v98_0 (71 to 73 kHz at ss with low passives). This is
+above the plan's 25 to 45 kHz and was so before the main input pair moved to
+its filtered well (55 and 69 kHz on the circuit of commit 51a021b). The
+correction pair gives about 1.1 uS differential. Lowering gm2 by 1.45 times
+would bring f_x into the window, but it would also cut the correction reach.
+
+With the extracted path the loop corrects 32.1 mV of main-path offset at
+ss_1v62_105, 37.5 mV at tt_1v80_27 and 37.6 mV at ss_1v62_0 before the
+channel offset passes 100 uV. Each is the smaller of the two signs, read by
+linear interpolation from forced_offset at +-30, +-35 and +-40 mV and 0 V
+common mode (`signoff sim signoff/saar_sense.toml forced_offset --at
+force=...` at commit b31008d, outside CI). The main path's own offset is
+-21.4 to 23.4 mV at three sigma at tt_1v80_27 and -21.0 to 23.0 mV at
+ss_1v62_105 over the 30 mismatch samples of signoff, from the operating point
+of a scratch copy of the forced_offset deck with both correction inputs tied
+to the integrator common mode, at the same commit. About 9 mV of reach is
+left at ss_1v62_105. On the schematic the reach is 55.5 mV at tt_1v80_27
+(forced_offset at +-50, +-55 and +-60 mV with `--schematic`). At 40 mV forced
+at tt_1v80_27 the channel offset reads 23 uV on the schematic, 46 uV with
+aux_ota alone extracted (a scratch configuration without the aux_path level)
+and 110 to 118 uV with the whole path extracted, all at commit b31008d. The
+drawn aux_ota accounts for part of the lost reach, and the rest of the drawn
+path (the choppers, ripple_integrator and the wiring between them) for the
+rest. Which capacitances matter has not been found. f_x stays
 outside the plan's window. Every row holds, including the loop phase margin
-of at least 78 degrees.
+of at least 78 degrees, in `signoff run signoff/saar_sense.toml` at commit
+63e6678 and in CI at commit 15a9154.
 
 At ff with 1.62 V and 105 C, gm4 reads 44.7 uS against the 50 uS target and
 the integrator window +-0.445 V against +-0.5 V, on the schematic block
-testbenches run by hand. Both are block targets, and every row holds at that
-corner.
+testbenches of aux_ota and ripple_integrator (`signoff sim` of a scratch
+configuration that lists them, `--corner ff_1v62_105 --schematic`, at commit
+b31008d). Both are block targets, and every row holds at that
+corner in CI at commit 15a9154.

@@ -47,15 +47,15 @@ eased.
      - costs margin, or the row
      - Duty of 50 +- 0.5 % at the pin, clock_driver within 0.2 %, Vos4 at most
        2 mV at three sigma, bench pulse width of half a period less one edge.
-     - chop; one run at 50.5 % duty outside CI on mismatch sample 28, whose
-       aux_ota offset of -1.03 mV is the largest of seeds 1 to 30, with the
+     - chop; the whole mismatch run at 50.5 % duty outside CI, with the
        extracted aux_path (a scratch copy of the chop deck with the clock high
-       for 50.5 % of the period, run through `signoff sim` at 0 V common
-       mode). It read -30.5 uV at tt_1v80_27 and -26.6 uV at ss_1v62_105,
-       against -10.3 uV and -7.5 uV at 50 %. Over 28 samples the shift is
-       15.8 to 16.9 uV per mV of Vos4, about 1.6 times (2d - 1) Vos4, and the
-       three-sigma offset at 50.5 % reaches -92.3 uV at ss_1v62_105, so the
-       pin table keeps 50 +- 0.5 % with little margin.
+       for 50.5 % of the period, through `signoff sim` with its 30 samples at
+       0 V common mode, at commit b31008d). Against the same sample at 50 %
+       in CI at commit 15a9154, the duty moves each sample by -20.2 to
+       24.8 uV at tt_1v80_27 and -32.3 to 24.2 uV at ss_1v62_105. The
+       three-sigma offset at 50.5 % is -77.4 to 58.9 uV at tt_1v80_27 and
+       -89.8 to 68.7 uV at ss_1v62_105, so the pin table keeps 50 +- 0.5 %
+       with about 10 uV to spare.
    * - R5
      - A chopped run started from a static operating point lies a whole Vos4
        from the chopped state and needs about 140 us to settle at low f_x.
@@ -98,9 +98,10 @@ eased.
      - costs a row
      - Bandwidth is measured chopped. C_gate at most 1 pF and R1 of 10 kohm.
      - bandwidth (chopped transient) at every corner, on the extracted
-       aux_path since commit 63e6678: 58.9 kHz at ss_1v62_105, where the
-       schematic read 56.7 kHz before the main input pair moved to its
-       filtered well
+       aux_path: 58.9 kHz at ss_1v62_105 in `signoff run
+       signoff/saar_sense.toml` at commit 63e6678 and in CI at commit
+       15a9154, where the schematic read 56.7 kHz at commit 79a12b4, before
+       the main input pair moved to its filtered well
    * - R11
      - R1 and R2 in strips of different width move their ratio with the poly
        width bias by about 0.2 %.
@@ -151,16 +152,17 @@ eased.
        40 dB of stage gain or more (the ripple_integrator block testbench, run by
        hand outside CI, reads +-0.55 V to
        +-0.67 V at the four corners with CM3 of 8 pF, and +-0.44 V at ff with
-       1.62 V and 105 C). The loop corrects 32 mV of main-path offset at
-       ss_1v62_105 and 37.5 to 39.5 mV at tt_1v80_27 and ss_1v62_0 before the
-       channel offset passes 100 uV (forced_offset runs at 30, 35 and 40 mV
-       outside CI). The main path's own offset, with the correction pair's
-       inputs held equal, is -22.3 to 20.4 mV at three sigma over seeds 1 to
-       30 at tt_1v80_27 and -21.9 to 20.0 mV at ss_1v62_105 (scratch deck
-       outside CI), so the reach leaves about 10 mV of margin.
+       1.62 V and 105 C). The loop corrects 32.1 mV of main-path offset at
+       ss_1v62_105 and 37.5 mV at tt_1v80_27 before the channel offset passes
+       100 uV, and the main path's own offset is -21.0 to 23.0 mV at three
+       sigma at ss_1v62_105, so about 9 mV of reach is left (runs at commit
+       b31008d, outside CI, given in Design notes, Path crossover and reach
+       with the drawn path).
      - block bench of ripple_integrator; the correction_range row of the
        project's configuration (forced_offset, 15 mV either way, every
-       corner, both common modes), worst -25.6 uV at ff_1v62_105
+       corner, both common modes), worst -25.6 uV at ff_1v62_105 in
+       `signoff run signoff/saar_sense.toml` at commit 63e6678 and in CI at
+       commit 15a9154
    * - S2
      - A disturbance half a period later reverses the offset shift, so a shift
        that opposes the quiet offset is never seen adding to it.

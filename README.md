@@ -88,7 +88,7 @@ The noise row is a stretch row and gates nothing. ngspice has no periodic noise 
 | ff_1v98_0 | ff | 1.98 V | 0 C | low |
 | ff_1v62_105 | ff | 1.62 V | 105 C | typical |
 
-The last corner is the project's own. It is a crossing of the specification's ranges where the main input pair once fell into triode (see `doc/design_notes.rst`), and every row without samples runs there too.
+The last corner is the project's own. It is a crossing of the specification's ranges where the main input pair once fell into triode (Design notes, Main input pair in triode at 105 C), and every row without samples runs there too.
 
 ## Use
 
@@ -114,9 +114,9 @@ The auxiliary path is drawn by one klayout.db script, `layout/draw.py`, run with
 | ripple_integrator | 180.0 x 129.0 | 23,222 | CM3 as eight 2 pF MIM units A B B A / B A A B; input pair A B B A; sinks side by side |
 | aux_path | 357.5 x 136.0 | 48,618 | both choppers and both phase lines as mirror images about aux_ota |
 
-The areas are the `area_um2` figures of the same run. The input chopper sits 8 um from aux_ota and the output chopper 8 um from aux_ota and ripple_integrator, because at 4 um the extraction coupled the phase lines into the folding node of aux_ota and the nulling node of ripple_integrator (see `doc/design_notes.rst`).
+The sizes and areas are those of the GDS, and the areas are the `area_um2` figures of `signoff run signoff/aux_path.toml` at commit 5fb2b87 and of CI at commit 15a9154. The input chopper sits 8 um from aux_ota and the output chopper 8 um from aux_ota and ripple_integrator, because at 4 um the extraction coupled the phase lines into the folding node of aux_ota and the nulling node of ripple_integrator (Design notes, Phase lines coupling into the folding and nulling nodes).
 
-Every channel bench simulates the extraction of aux_path in place of the four schematics. Magic extracts each finger as its own transistor, so `saar_sense/fingers.py` joins parallel fingers of one gate, body and length before the benches run, as netgen does in LVS. The joined netlist keeps every capacitance, and it halves the time of a chopped run. A planted layout fault, `tests/faults/output_chopper_phases_swapped.patch`, takes the phase lines of the output chopper from the wrong tracks, and LVS of aux_path must fail on it.
+Every channel bench simulates the extraction of aux_path in place of the four schematics. Magic extracts each finger as its own transistor, so `saar_sense/fingers.py` joins parallel fingers of one gate, body and length before the benches run, as netgen does in LVS. The joined netlist keeps every capacitance, and it nearly halves the time of a chopped run (79 s to 42 s, under Verification). A planted layout fault, `tests/faults/output_chopper_phases_swapped.patch`, takes the phase lines of the output chopper from the wrong tracks, and LVS of aux_path must fail on it.
 
 ![drawn auxiliary path](doc/aux_path.png)
 
@@ -142,7 +142,7 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 
 The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. One planted circuit fault, `tests/faults/nested_miller_swapped.patch`, puts the nested Miller capacitor on the wrong integrator input, and signoff checks that the transfer_typical row then fails. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
-One chop run at tt_1v80_27 takes 28 s on one core with the joined extraction of aux_path and 24 s on the schematic (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0`, with and without `--schematic`). Magic's own extraction, one transistor a finger, took 52 s. The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 15a9154 with an empty HOME) took 27 min 14 s and 205 core-minutes on 8 cores: 151 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN on the pending rows alone, with the same figures as at 63e6678; the run at 45b252b took 25 min 50 s). CI aims at 30 minutes on 8 cores and meets it there. A 2-core machine needs about 95 minutes, because the chop runs of the locked offset and ripple rows, 240 transients with 30 mismatch samples at four corners and two common modes, are three quarters of the work.
+One chop run at tt_1v80_27 takes 42 s on one core with the joined extraction of aux_path, 37 s on the schematic and 79 s on Magic's own extraction with one transistor a finger (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0` at commit b31008d, with `--schematic` for the second and a scratch configuration for the third, the three side by side on 8 cores, wall time of the command). The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 15a9154 with an empty HOME) took 27 min 14 s and 205 core-minutes on 8 cores: 151 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN on the pending rows alone, with the same figures as at 63e6678; the run at 45b252b took 25 min 50 s). CI aims at 30 minutes on 8 cores and meets it there. A 2-core machine needs about 95 minutes, because the chop runs of the locked offset and ripple rows, 240 transients with 30 mismatch samples at four corners and two common modes, are three quarters of the work.
 
 ## Documents
 
