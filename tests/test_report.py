@@ -1,6 +1,6 @@
 import pytest
 
-from saar_sense.report import drawn_cells, figures
+from saar_sense.report import drawn_cells, figures, limits, worst_lines
 
 VALUES = "row,where,value,unit,netlist\nbandwidth,ss_1v62_105 vcm=0.0,55.04,kHz,schematic\n"
 
@@ -38,3 +38,39 @@ def test_missing_or_empty_table_fails(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError):
         figures(tmp_path)
+
+
+RIPPLE = [("ripple", "tt_1v80_27 vcm=0.0 sample 1", 0.05, "mV", "schematic"),
+          ("ripple", "tt_1v80_27 vcm=0.0 sample 2", 0.14, "mV", "schematic"),
+          ("ripple", "tt_1v80_27 vcm=0.3 sample 1", 0.09, "mV", "schematic")]
+
+
+def test_worst_sample_is_kept_with_its_number():
+    bounds = {"ripple": (None, 2.0)}
+    for rows in (RIPPLE, RIPPLE[::-1]):
+        lines = sorted(worst_lines(rows, bounds))
+        assert lines == [("ripple", "tt_1v80_27 vcm=0.0", 0.14, "mV", "schematic", "worst of 2: sample 2"),
+                         ("ripple", "tt_1v80_27 vcm=0.3", 0.09, "mV", "schematic", "worst of 1: sample 1")]
+
+
+def test_worst_follows_the_limits():
+    rows = [("offset", "tt_1v80_27 vcm=0.0, 3sigma of 30 samples", -68.9, "uV", "schematic"),
+            ("offset", "tt_1v80_27 vcm=0.0, 3sigma of 30 samples", 47.2, "uV", "schematic")]
+    for order in (rows, rows[::-1]):
+        assert worst_lines(order, {"offset": (-100, 100)})[0][2] == -68.9
+    bandwidth = [("bandwidth", "ss_1v62_105", 107.7, "kHz", "schematic"), ("bandwidth", "ss_1v62_105", 58.9, "kHz", "schematic")]
+    for order in (bandwidth, bandwidth[::-1]):
+        line = worst_lines(order, {"bandwidth": (50, None)})[0]
+        assert line[2] == 58.9 and line[5] == "worst of 2 figures"
+
+
+def test_row_without_limits_fails():
+    with pytest.raises(ValueError):
+        worst_lines(RIPPLE, {"offset": (-100, 100)})
+
+
+def test_limits_read_the_locked_rows():
+    bounds = limits()
+    assert bounds["ripple"] == (None, 2.0)
+    assert bounds["bandwidth"] == (50, None)
+    assert bounds["correction_range"] == (-100, 100)
