@@ -5,15 +5,27 @@ import re
 import sys
 from pathlib import Path
 
-EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic", re.M)
+# signoff heads a Magic extraction "extracted by Magic" and a netlist given by the project "extracted by the project"
+EXTRACTED = re.compile(r"^\* (\w+), extracted by (?:Magic|the project)$", re.M)
+SCHEMATICS = Path(__file__).resolve().parent.parent / "spice"
 
 
 def drawn_cells(folder):
-    """Cells whose extracted netlist the run simulated, read from the header of each netlist it used."""
+    """Cells whose extracted netlist the run simulated, read from the header of each netlist it used.
+
+    A bench can carry the extraction of a cell that is drawn inside another extracted cell. The
+    extraction of the outer cell stands for it, so only the outer cell is named.
+    """
     found = set()
     for netlist in Path(folder).glob("spec/**/cells.spice"):
         found.update(EXTRACTED.findall(netlist.read_text()))
-    return sorted(found)
+    inner = set()
+    for cell in found:
+        schematic = SCHEMATICS / f"{cell}.spice"
+        if schematic.exists():
+            inner.update(line.split()[-1] for line in schematic.read_text().splitlines()
+                         if line[:1] in "xX" and len(line.split()) > 1)
+    return sorted(found - inner)
 
 
 def figures(folder):

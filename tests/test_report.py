@@ -38,3 +38,17 @@ def test_missing_or_empty_table_fails(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError):
         figures(tmp_path)
+
+
+def test_joined_extraction_stands_for_the_cells_drawn_inside_it(tmp_path):
+    header = ("* chopper, extracted by Magic\n.subckt chopper vdd vss\n.ends chopper\n"
+              "* aux_ota, extracted by Magic\n.subckt aux_ota vdd vss\n.ends aux_ota\n"
+              "* aux_path, extracted by the project\n.subckt aux_path vdd vss\n.ends aux_path\n")
+    folder = run_folder(tmp_path, header)
+    assert drawn_cells(folder) == ["aux_path"]
+    assert figures(folder)[0][4] == "schematic, aux_path extracted"
+
+
+def test_leaf_cells_alone_are_named(tmp_path):
+    folder = run_folder(tmp_path, "* chopper, extracted by Magic\n* aux_ota, extracted by Magic\n")
+    assert drawn_cells(folder) == ["aux_ota", "chopper"]
