@@ -3,6 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := chopper aux_ota ripple_integrator aux_path
 CORNER ?= tt_1v80_27
 SEED ?= 7
+RUN := build/signoff/saar_sense
 CHANNEL_BENCHES := chop forced_offset transfer trim psrr bandwidth range supply stability startup noise swing
 
 .PHONY: all sim trim test pytest signoff pending layout gds picture model-mc datasheet clean
@@ -41,18 +42,30 @@ test: pytest layout signoff pending
 pytest:
 	python3 -m pytest -q tests
 
+# the datasheet names its run by this record, written after the run whatever its verdict
+RUN_CHANNEL = mkdir -p build/signoff; rm -f $(RUN).run; \
+	commit=$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty); \
+	signoff run $(CONFIG); status=$$?; \
+	printf 'commit = %s\ndate = %s\ncores = %s\n' "$$commit" "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > $(RUN).run; \
+	test $$status = 0
+
 signoff:
 	@mkdir -p build
 	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
+		case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
 		signoff run $$config || exit 1; \
 	done
+	@$(RUN_CHANNEL)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-model-mc datasheet:
+datasheet:
+	@test -f $(RUN)/spec/table.md || { $(RUN_CHANNEL); }
+	python3 -m saar_sense.datasheet
+
+model-mc:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:
