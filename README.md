@@ -101,7 +101,7 @@ The last corner is the project's own. It is a crossing of the specification's ra
     make layout                    # draws the auxiliary path, checks DRC and LVS, leaves the extracted netlists in build/extracted
     make picture                   # redraws doc/aux_path.png from the GDS
 
-`make model-mc` and `make datasheet` are not built yet. They stop with an error and are listed in `signoff/pending`.
+`make datasheet` writes `doc/datasheet.md` and its plots from the last whole `signoff run signoff/saar_sense.toml`, which it starts when `build/signoff/saar_sense/spec/table.md` is missing, and from the model's mismatch record. `make signoff` records the commit, date and cores of that run in `build/signoff/saar_sense.run`, and the datasheet names its run from there. The datasheet stops with an error while the model's mismatch record and the model bench are missing. `make model-mc` is not built yet. It stops with an error and is listed in `signoff/pending`.
 
 ## Drawn core
 
