@@ -107,6 +107,15 @@ def read_stamp(path):
     return record
 
 
+def check_stamp_age(stamp, run):
+    """The record is written after its run, so a table newer than the record belongs to another run."""
+    table = Path(run) / "spec" / "table.md"
+    if not table.exists():
+        fail(table, "missing")
+    if table.stat().st_mtime > Path(stamp).stat().st_mtime:
+        fail(stamp, f"older than {table}, so it names another run; make signoff records the run it starts")
+
+
 # configuration
 
 def read_config(path=CONFIG):
@@ -511,6 +520,7 @@ def build(inputs, figures_only=False):
     from . import plots
 
     stamp = read_stamp(inputs.stamp)
+    check_stamp_age(inputs.stamp, inputs.run)
     corners, specs = read_config()
     names = [corner["name"] for corner in corners]
     rows = results(inputs.run, corners, specs)
@@ -576,7 +586,7 @@ A difference amplifier of res_high_po resistors sets the gain around a chopper o
 
 Every figure below comes from `signoff run signoff/saar_sense.toml` at commit {commit} ({stamp['date']}, {stamp['cores']} cores). Channel figures are simulated in ngspice on the extraction of the drawn auxiliary path with the other blocks as schematics, and the netlist column gives this as "{channel}". Figures of the behavioural model are tagged model, and those of the trim state machine logic.
 
-Each corner column gives the worst figure at that corner over both common modes and every mismatch sample, judged against the limit. The offset at a corner is the worse of mean minus and mean plus three sigma over the samples of each common mode. A row marked not run at a corner is held at fewer corners by its configuration. The status is that of the whole run. Stretch rows gate nothing.
+Each corner column gives the worst figure at that corner over both common modes and every mismatch sample, judged against the limit. The offset at a corner is the worse of mean minus and mean plus three sigma over the samples of each common mode. A row marked not run at a corner is held at fewer corners by its configuration. The status column gives the verdict of signoff on the whole row. Stretch rows gate nothing.
 
 {results_table(corners, rows)}
 

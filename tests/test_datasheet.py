@@ -1,9 +1,10 @@
+import os
 from pathlib import Path
 
 import pytest
 
 from saar_sense.datasheet import (
-    DatasheetError, Row, closed_loops, corner_cell, main, parse_folder, parse_limit, parse_where, read_closed_loop,
+    DatasheetError, Row, check_stamp_age, closed_loops, corner_cell, main, parse_folder, parse_limit, parse_where, read_closed_loop,
     read_mc_samples, read_mc_summary, read_pins, read_post, read_stamp, read_table, results, worst)
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -47,6 +48,20 @@ def test_garbled_stamp_fails(tmp_path, text):
 def test_missing_stamp_fails(tmp_path):
     with pytest.raises(DatasheetError, match="cannot read"):
         read_stamp(tmp_path / "saar_sense.run")
+
+
+def test_stamp_older_than_its_run_fails(tmp_path):
+    stamp = write(tmp_path / "saar_sense.run", "commit = 732f1c1\ndate = 2026-12-24 07:31 UTC\ncores = 8\n")
+    table = write(tmp_path / "saar_sense" / "spec" / "table.md", HEADER)
+    os.utime(table, (1000, 1000))
+    os.utime(stamp, (2000, 2000))
+    check_stamp_age(stamp, tmp_path / "saar_sense")
+    os.utime(stamp, (500, 500))
+    with pytest.raises(DatasheetError, match="names another run"):
+        check_stamp_age(stamp, tmp_path / "saar_sense")
+    table.unlink()
+    with pytest.raises(DatasheetError, match="missing"):
+        check_stamp_age(stamp, tmp_path / "saar_sense")
 
 
 # signoff table and figures
