@@ -584,7 +584,7 @@ A difference amplifier of res_high_po resistors sets the gain around a chopper o
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/saar_sense.toml` at commit {commit} ({stamp['date']}, {stamp['cores']} cores). Channel figures are simulated in ngspice on the extraction of the drawn auxiliary path with the other blocks as schematics, and the netlist column gives this as "{channel}". Figures of the behavioural model are tagged model, and those of the trim state machine logic.
+Every figure below comes from `signoff run signoff/saar_sense.toml` at commit {commit} ({stamp['date']}, {stamp['cores']} cores). Channel figures are simulated in ngspice on the extraction of the drawn auxiliary path with the other blocks as schematics, and the netlist column gives this as "{channel}". Figures of the behavioural model are tagged model, and those of the trim state machine are tagged logic.
 
 Each corner column gives the worst figure at that corner over both common modes and every mismatch sample, judged against the limit. The offset at a corner is the worse of mean minus and mean plus three sigma over the samples of each common mode. A row marked not run at a corner is held at fewer corners by its configuration. The status column gives the verdict of signoff on the whole row. Stretch rows gate nothing.
 
