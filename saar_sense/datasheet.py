@@ -381,10 +381,15 @@ def read_mc_samples(path, summary):
     for number, row in enumerate(table[1:], start=2):
         try:
             sample, code, residual, status = row
-            sample, code, residual = int(sample), int(code), float(residual)
+            sample = int(sample)
+            if status == "refused" and code == residual == "":
+                code = residual = None
+            else:
+                code, residual = int(code), float(residual)
         except ValueError:
             fail(f"{path}", f"data line {number - 1} {','.join(row)!r} is not understood")
-        if not 0 <= code <= 31 or not math.isfinite(residual) or not re.fullmatch(r"[a-z_]+", status):
+        if status not in ("within", "outside", "refused") or (status == "refused") != (code is None) or code is not None and (
+                not 0 <= code <= 31 or not math.isfinite(residual)):
             fail(f"{path}", f"data line {number - 1} {','.join(row)!r} is out of range")
         if sample in samples:
             fail(path, f"sample {sample} appears twice")
@@ -556,7 +561,7 @@ def shown(path):
 
 def document(inputs, stamp, corners, specs, rows, channel, summary, samples, pins, made):
     commit = stamp["commit"]
-    codes = sorted({code for code, _, _ in samples.values()})
+    codes = sorted({code for code, _, _ in samples.values() if code is not None})
     where = {path: shown(path) for path in (inputs.run, inputs.model, inputs.closed_loop)}
     picture = Path(os.path.relpath(DOC / "aux_path.png", inputs.out)).as_posix()
 

@@ -259,20 +259,23 @@ def test_garbled_mc_summary_fails(tmp_path, text):
 def test_mc_samples_known_answer():
     summary = read_mc_summary(CASES / "model_mc" / "model_mc_summary.txt")
     samples = read_mc_samples(CASES / "model_mc" / "model_mc_samples.csv", summary)
-    assert samples[2] == (15, -0.082, "ok")
-    assert samples[7] == (16, 0.412, "refused")
+    assert samples[2] == (15, -0.082, "within")
+    assert samples[7] == (None, None, "refused")
 
 
 @pytest.mark.parametrize("old, new", [
     ("sample,code,residual_pct,status", "sample,code,residual,status"),
-    ("8,12,0.067,ok\n", ""),
-    ("8,12,0.067,ok", "8,12,0.067,ok\n9,12,0.067,ok"),
-    ("8,12,0.067,ok", "7,12,0.067,ok"),
-    ("7,16,0.412,refused", "7,16,0.412,ok"),
-    ("8,12,0.067,ok", "8,32,0.067,ok"),
-    ("8,12,0.067,ok", "8,12,,ok"),
-    ("8,12,0.067,ok", "8,12,0.067"),
-    ("8,12,0.067,ok", "8,12,inf,ok"),
+    ("8,12,0.067,within\n", ""),
+    ("8,12,0.067,within", "8,12,0.067,within\n9,12,0.067,within"),
+    ("8,12,0.067,within", "7,12,0.067,within"),
+    ("7,,,refused", "7,,,within"),
+    ("7,,,refused", "7,16,0.412,refused"),
+    ("8,12,0.067,within", "8,12,0.067,ok"),
+    ("8,12,0.067,within", "8,,,within"),
+    ("8,12,0.067,within", "8,32,0.067,within"),
+    ("8,12,0.067,within", "8,12,,within"),
+    ("8,12,0.067,within", "8,12,0.067"),
+    ("8,12,0.067,within", "8,12,inf,within"),
 ])
 def test_garbled_mc_samples_fail(tmp_path, old, new):
     summary = read_mc_summary(CASES / "model_mc" / "model_mc_summary.txt")
