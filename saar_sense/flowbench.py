@@ -2,11 +2,13 @@
 
 Run by signoff as a command bench with no corners. The flow works in a folder
 outside the project and the kit, TRIM_FLOW_WORK or a new one under the system's
-temporary folder.
+temporary folder. A new folder is removed after a run that gave every figure,
+once its logs are copied to SIGNOFF_DIR.
 """
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -78,8 +80,17 @@ def figures(work):
     }
 
 
+def keep_logs(work, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in [work / "flow.log", work / LOGS / "5_2_route.log", work / "unrouted.log",
+                 work / "sta_slow.log", work / "sta_fast.log"]:
+        if path.is_file():
+            shutil.copy(path, folder / path.name)
+
+
 def main():
-    work = os.environ.get("TRIM_FLOW_WORK") or tempfile.mkdtemp(prefix="saar_sense_trim_flow_")
+    given = os.environ.get("TRIM_FLOW_WORK")
+    work = Path(given or tempfile.mkdtemp(prefix="saar_sense_trim_flow_"))
     print(f"flow folder {work}")
     began = time.monotonic()
     done = subprocess.run(["bash", str(SCRIPT), work], cwd=ROOT, capture_output=True, text=True)
@@ -89,6 +100,9 @@ def main():
         found = figures(work)
     except FlowError as problem:
         sys.exit(f"trim_flow: {problem} in {work}")
+    keep_logs(work, Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim_flow")))
+    if not given:
+        shutil.rmtree(work)
     print(f"flow took {(time.monotonic() - began) / 60:.1f} minutes")
     print(f"violations = {found['violations']}")
     print(f"slack_slow_ns = {found['slack_slow_ns']:.4f}")
