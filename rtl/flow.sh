@@ -34,7 +34,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 EOF
 
-# timing repair after the tree, as the tree is built
+# timing repair once the tree is built
 cat > "$work/post_cts.tcl" <<EOF
 set ::clock_tree_built 1
 source $work/trim_fsm.sdc

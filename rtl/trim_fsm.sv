@@ -206,8 +206,8 @@ module trim_fsm (
                 end
 
                 // round((target - D) / (step D)) taken as floor((2 a + b) / 2 b)
-                // The step of 0.1935 % is 387 / 200000, so a = 3125 |9 D - 2^24| << 6 and b = 3483 D.
-                // Both products are built from short adds (3125 = 5^5, 3483 = 3^4 x 43) to keep the slow corner's paths short.
+                // the step of 0.1935 % is 387 / 200000, so a = 3125 |9 D - 2^24| << 6 and b = 3483 D; both products
+                // are built from short adds (3125 = 5^5, 3483 = 3^4 x 43) to keep the slow corner's paths short
                 PREDICT: begin
                     scaled_offset <= 37'(reading_distance);
                     scaled_step <= 35'(difference);

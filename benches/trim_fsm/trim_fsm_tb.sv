@@ -64,9 +64,8 @@ module trim_fsm_tb;
     endtask
 
     // reading noise
-    // A first-order (Ornstein-Uhlenbeck) noise with the closed loop's time constant and the output density
-    // output_density: samples 0.5 us apart stay correlated, and the mean of a 1 ms reading then carries
-    // output_density / sqrt(2 T), which trim_code takes as the noise of a reading.
+    // a first-order (Ornstein-Uhlenbeck) noise with the loop's time constant keeps samples 0.5 us apart
+    // correlated, so the mean of a 1 ms reading carries output_density / sqrt(2 T), as trim_code expects
     function automatic real next_noise;
         real normal;
         normal = $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
@@ -118,8 +117,8 @@ module trim_fsm_tb;
     end
 
     // reading monitor
-    // Every reading is logged as the bench sums it: the first 64 samples after stimulus_ready, a change
-    // of GAIN or of stimulus_high, or the start of a trim are dropped and the next 2,048 summed.
+    // the bench sums each reading itself, dropping the first 64 samples after stimulus_ready, a change
+    // of gain or of stimulus_high, or the start of a trim, and checks the machine's sum against it
     logic   previous_busy = 1'b0;
     logic   [4:0] previous_gain = 5'd16;
     logic   previous_high = 1'b0;
