@@ -180,8 +180,8 @@ eased.
        gain error.
      - test_part_just_inside_the_span_keeps_the_end_code,
        test_part_beyond_the_span_is_refused and
-       test_prediction_clamps_to_the_end_code; the state machine's bench
-       (not built yet)
+       test_prediction_clamps_to_the_end_code; the trim_fsm bench with
+       parts beyond both ends of the span and one of 21.5 at code 16
    * - L3
      - Tester samples closer together than the channel's time constant are
        correlated, so a 1 ms reading carries about 26 uV of noise at
@@ -207,8 +207,9 @@ eased.
      - costs a row
      - Each reading of the on-chip state machine discards 64 samples (32 us)
        after the input or the code changes.
-     - the state machine's bench with a channel model that settles with the
-       loop's time constant (the state machine is not built yet)
+     - the trim_fsm bench, whose channel model settles with the loop's time
+       constant and which checks that the machine summed exactly the 2,048
+       samples after the 64 it drops
    * - L4
      - Only the leaf cells were to be drawn and checked, so the wiring
        between them (aux gate lines, aux outputs, both phase lines) was never
@@ -229,5 +230,5 @@ eased.
      - costs a row
      - The middle code keeps its first reading. Only codes within 0 to 31
        that are not read yet are read.
-     - the state machine's bench against trim_code on the same readings (the
-       state machine is not built yet)
+     - the trim_fsm bench against trim_code on the same readings, which also
+       fails on a code read twice
