@@ -2,6 +2,9 @@
 # usage: rtl/flow.sh WORK_FOLDER
 set -euo pipefail
 
+# read whole before it runs, so an edit during a run cannot shift it
+{
+
 rtl=$(cd "$(dirname "$0")" && pwd)
 root=$(dirname "$rtl")
 work=${1:?usage: rtl/flow.sh WORK_FOLDER}
@@ -107,3 +110,5 @@ EOF
 done
 
 echo "flow_minutes = $(( ($(date +%s) - start + 30) / 60 ))"
+exit
+}
