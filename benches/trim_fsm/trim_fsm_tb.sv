@@ -8,7 +8,6 @@ module trim_fsm_tb;
     localparam int DISCARD = 64;
     localparam int SAMPLES = 2048;
     localparam int TRIM_CLOCKS = 700000;
-    localparam int STATE_COUNT = 14;
     localparam real VREF = 0.9;
     localparam real LSB = 1.8 / 4096.0;
     localparam real LOW_INPUT = 0.005;
@@ -393,7 +392,7 @@ module trim_fsm_tb;
         end_trim();
 
         // reset in every state, each followed by a whole trim
-        for (int state_index = 0; state_index < STATE_COUNT; state_index++) begin
+        for (int state_index = 0; state_index < dut.state.num(); state_index++) begin
             integer clocks;
             clocks = 0;
             set_part(scale_for(12), 0.0);
