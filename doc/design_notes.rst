@@ -260,3 +260,27 @@ testbenches of aux_ota and ripple_integrator (`signoff sim` of a scratch
 configuration that lists them, `--corner ff_1v62_105 --schematic`, at commit
 b31008d). Both are block targets, and every row holds at that
 corner in CI at commit 15a9154.
+
+Slow-corner setup of the code prediction
+----------------------------------------
+
+The first cut of the trim state machine formed the whole prediction in one
+cycle: nine times the middle difference less 2^24, its magnitude, the product
+with 200,000 and the 41-bit sum with 3,483 times the difference. After routing,
+that path missed setup by 6.31 ns at the slow corner (ss_100C_1v60, 5 %
+derate), in `rtl/flow.sh` on that first cut, which was not kept. The distance
+from the target is now registered before the prediction starts, and both
+products are built from short adds over several cycles (3,125 = 5^5 and
+3,483 = 3^4 x 43, with the factor 64 of 200,000 as a shift). The worst setup
+slack at the slow corner is 1.88 ns (trim_flow at commit 0ba3015), and the
+trim takes eight more clocks.
+
+Bench channel stuck at VREF
+---------------------------
+
+In the first run of the trim_fsm bench every reading lay at 0.9 V and every
+part was refused. The channel model updated its target only when
+`$isunknown({gain, stimulus_high})` was false, and Icarus 13.0 returned true
+for that concatenation with every bit known. The bench now compares a
+reduction XOR of the bits with x by `!==`, and the reset check tests each
+output bit against 0 and 1 with `!==`.

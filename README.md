@@ -120,6 +120,51 @@ Every channel bench simulates the extraction of aux_path in place of the four sc
 
 ![drawn auxiliary path](doc/aux_path.png)
 
+## Trim state machine
+
+`rtl/trim_fsm.sv` runs the production trim on chip, so that the power manager can trim the gain without a tester. It sits beside the analog macro and drives its GAIN pins. Its search is that of trim_code in `saar_sense/trim.py`, on one reading a code.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz |
+| rst_n | in | 1 | asynchronous reset, active low, released two clock edges after it rises |
+| start | in | 1 | begins a trim from idle; ignored while busy |
+| stimulus_high | out | 1 | asks for +25 mV at the input when 1 and +5 mV when 0 |
+| stimulus_ready | in | 1 | the requested input has settled; must be low in the cycle after stimulus_high changes until the new input has settled |
+| adc_valid | in | 1 | one sample of the telemetry ADC, one clock wide |
+| adc_data | in | 12 | the sample, unsigned, 1.8 V full scale |
+| gain | out | 5 | GAIN[4:0]; 16 after reset and after a refused trim |
+| busy | out | 1 | a trim is running |
+| done | out | 1 | the last trim has ended; held until the next start |
+| error | out | 1 | with done, the last trim was refused |
+
+Every input is synchronous to clk. A start in idle sets GAIN to 16 and asks for +5 mV. Each reading waits for stimulus_ready, drops the next 64 samples, so that the output has settled after the change of input or code, and sums the 2,048 after them. A sum counts 1.8 V / 2^23 (0.215 uV of mean), so the 400 mV target difference is 1,864,135.1 counts and the nominal step about 3,607 counts a code. The machine reads +5 mV and then +25 mV at the middle code and takes their difference D. It predicts the code as trim_code does, 16 + round((400 mV - D) / (0.1935 % of D)), by repeated subtraction, clamped to 0 to 31. It then reads the predicted code and its two neighbours in rising order, skipping codes outside 0 to 31 and the middle code, which keeps its first reading. The candidate whose D lies nearest the target is kept, and a strict comparison in rising order keeps the lower code on a tie. All sums and comparisons are exact integers (nine times the target is 2^24), so the machine agrees with trim_code on the same readings. A trim of four codes takes eight readings of 2,112 samples, about 8.5 ms at 2 MS/s.
+
+| refusal | limit | in counts |
+|---|---|---|
+| mean of a reading | 0.2 to 1.5 V | 932,068 to 6,990,506 |
+| gain from D | 18 to 22 | D from 1,677,722 to 2,050,548 |
+| kept code | at most 0.3 % from the target | abs(9 D - 2^24) at most 50,331 |
+
+A refused reading ends the trim at once with done and error, stimulus_high at 0 and GAIN back at 16. A reset at any time returns the machine to idle with GAIN at 16 and every status output at 0.
+
+The bench `trim_fsm` (`saar_sense/fsmbench.py` around `benches/trim_fsm/trim_fsm_tb.sv`) runs the machine in Icarus around a model of the channel and the ADC. The gain of each code, the offset, the closed loop's time constant and the noise density come from `model/parameters_tt_1v80_27.txt`, which is provisional until the behavioural model's bench generates it. The output settles with that time constant after each change of input or code, is quantised to 12 bits, and carries a fixed-seed first-order noise whose 1 ms mean has the noise of a reading that trim_code expects. The bench logs every reading as it sums it, and Python runs trim_code on those readings and compares the codes read, their order and the outcome with the machine's. It trims parts across the span and beyond both ends, refused readings (means out of range, gains of 17.6, 22.4 and below zero, all zeros, full scale, a refused candidate), uneven steps, ties and both end codes, starts while busy, and a reset in every state, each followed by a whole trim. It also checks that the machine summed exactly the samples of each logged reading, and that no output is unknown before the first clock edge, while reset is held and after it is released. The planted logic fault `tests/faults/neighbour_search_short.patch` stops the neighbour search one code early, and the trim_fsm_bench row must fail on it.
+
+`rtl/flow.sh WORK` takes the machine through the kit's OpenROAD flow on sky130_fd_sc_hd with its work folders in WORK, outside the project and the kit. It repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate and a 50 MHz clock, and times the routed netlist with its parasitics in OpenSTA at one corner a session. The bench `trim_flow` (`saar_sense/flowbench.py`) runs it and prints the routing, DRC and antenna violations with the unrouted nets, and the worst of setup and hold slack at each corner.
+
+    signoff sim signoff/saar_sense.toml trim_fsm     # about 2 minutes
+    signoff sim signoff/saar_sense.toml trim_flow    # about 6 minutes on 2 threads
+
+| row | limit | figure | run |
+|---|---|---|---|
+| failed checks of the trim_fsm bench | 0 | 0 (53 trims judged against trim_code, 13 reset in mid-trim) | trim_fsm at commit b4d8b98 |
+| outputs unknown after reset | 0 | 0 | trim_fsm at commit b4d8b98 |
+| routing, DRC and antenna violations and unrouted nets | 0 | 0 | trim_flow at commit 0ba3015 |
+| worst slack at ss_100C_1v60, 5 % derate (ns) | 0 | 0.142 (hold; setup 1.88) | trim_flow at commit 0ba3015 |
+| worst slack at ff_n40C_1v95, 5 % derate (ns) | 0 | 0.131 (hold; setup 13.22) | trim_flow at commit 0ba3015 |
+
+Each figure comes from `signoff sim signoff/saar_sense.toml BENCH` at the commit named. The routed machine holds 32,719 um2 of cells at 39 % utilisation. The flow took 6.6 minutes on two threads while another simulation shared the 8 cores, and the trim_fsm bench 2.1 minutes on one core.
+
 ## Verification
 
 Every bench is a plain ngspice deck in `benches/` that drives the channel as the chip will (`benches/channel.spice`): the sense resistor with its current source, 2 ohm of wiring to each input pin, VREF through 10 ohm, IBIAS from 10 uA with 10 Mohm in parallel, CLK at 2 MHz with 2 ns edges through 1 kohm and a high time of half a period less one edge, VDD through 1 ohm, and 20 pF in parallel with 20 kohm on OUT. Each chopped transient starts with the integrator outputs and inputs at the mean of the two static states. The post-processing in `saar_sense/figures.py` averages over whole chopping periods and prints an offset only when two successive windows of four periods agree within 2 uV.
