@@ -1,0 +1,51 @@
+model aux switched: mean input current of the drawn path with chopping on, for R_sc
+.include ../../spice/aux_path.spice
+.param vdd=1.8 vcm=0
+.param period=500n edge=2n step=2m clock_static=0
+
+* supply through 1 ohm, bias as in the channel, clock at 2 MHz through 1 kohm
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+xbias vdd 0 ibias ib_aux ib_int ib_cor ib_main bias
+vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edge} {period})
+rclk clk_source clk 1k
+xclock vdd 0 clk ph phb clock_driver
+
+* differential input of +step, then -step after 10 periods, about the servo's offset
+vdiff diff 0 pwl(0 0 1n {step} {10*period} {step} {10*period+1n} {-step})
+bin_p inp_source 0 v={(20*vcm+0.9)/21} + v(diff)/2 - v(servo)/2
+bin_n inn_source 0 v={(20*vcm+0.9)/21} - v(diff)/2 + v(servo)/2
+vam_p inp_source inp 0
+vam_n inn_source inn 0
+
+* a servo below 1 nHz nulls the integrator output in the operating point
+eservo servo_in 0 int_outp int_outn 1
+rservo servo_in servo 1g
+cservo servo 0 1
+
+* the path, loaded by correction_stage and the nested Miller capacitor and its twin
+xpath vdd 0 ib_aux ib_int ph phb inp inn int_inp int_inn int_outp int_outn aux_cm aux_cm int_cm int_cm aux_path
+xcor vdd 0 ib_cor int_outp int_outn fold_a fold_b correction_stage
+vfold_a fold_a 0 0.2
+vfold_b fold_b 0 0.2
+xcm2a int_inn out_quiet sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcm2b int_inp 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+vout out_quiet 0 0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 10u 0 0.5n
+let differential = (i(vam_p) - i(vam_n))/2
+let integrator = v(int_outp) - v(int_outn)
+wrdata aux_switched.dat differential integrator v(diff)
+alterparam clock_static=1
+reset
+tran 0.5n 10u 0 0.5n
+let integrator = v(int_outp) - v(int_outn)
+wrdata aux_static.dat integrator v(diff)
+.endc
+.end
