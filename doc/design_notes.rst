@@ -260,3 +260,171 @@ testbenches of aux_ota and ripple_integrator (`signoff sim` of a scratch
 configuration that lists them, `--corner ff_1v62_105 --schematic`, at commit
 b31008d). Both are block targets, and every row holds at that
 corner in CI at commit 15a9154.
+
+Behavioural model
+-----------------
+
+model/saar_sense.va is an averaged Verilog-A description of the channel with
+the pins of the macro, compiled by `make model` with OpenVAF into
+build/saar_sense.osdi. It has no clock. The gain network is R1 in each input
+leg and R2 = ratio R1 in each feedback leg, with one ratio a code, and the code
+is read from G0 to G4 against half the supply. R_sc lies between the amplifier
+inputs, and each input has its own capacitance to VSS. The amplifier is::
+
+    A(s) = a0 (1 + k / (1 + s / 2 pi fn)) / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2))
+    k = eta fx / fn - 1
+
+With the nested Miller capacitor the static amplifier falls at 20 dB a decade
+from below 1 Hz. The chopper path therefore shows as a pole at fn, where the
+nested capacitor closes it, and a zero at the path crossover fx. a0 fp1 is the
+gain-bandwidth of the main path. Chopping keeps a share eta of the chopper
+path's static gain, so the zero moves to eta fx in operation. The output
+drives the load through rout. The residual offset, the supply term and the
+input noise sit in series with SENSE_P, so that they are referred to the
+channel input. IBIAS sinks its current through 60 kohm and CLK is inert.
+
+The command bench model (`saar_sense/modelbench.py`, decks in
+`benches/model/`) fits the parameters at each corner and 0 V common mode, then
+runs the bandwidth deck on the transistors with chopping on and the model in
+the same surroundings, and prints bw_error_pct. It writes parameters.txt,
+closed_loop_model.csv and closed_loop_transistors.csv in its run folder.
+`make model-params` copies the file of tt_1v80_27 to
+model/parameters_tt_1v80_27.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - parameters
+     - fit
+     - block bench
+   * - r1, ratio_0 to ratio_31
+     - R1 of leg a from its current, ratio as the gain at every code
+     - gain_ratio: dc, the gain network around an ideal amplifier
+   * - a0, fp1, fn, fx, fp2
+     - least squares on the complex logarithm of A, from 1 mHz to where the gain falls below 0.5
+     - open_loop: ac, the opamp alone with static choppers, the load and the network, a servo below 1 nHz
+   * - rout, cin
+     - output impedance without the load at 1 MHz, input current at 1 MHz
+     - open_loop
+   * - rsc
+     - 1 / (2 fch C_gate), with C_gate of one aux gate at 100 kHz
+     - aux_gate: ac, aux_path alone
+   * - eta
+     - integrator slope for +2 mV and -2 mV, chopped against static
+     - aux_switched: 10 us transients of aux_path alone
+   * - vos
+     - mean output over the tone window, referred to the input
+     - the bandwidth deck on the transistors
+   * - psr
+     - input-referred supply gain at 20 kHz
+     - channel_static: ac, choppers static
+   * - en, fnoise
+     - S = en^2 (1 + fnoise / f) fitted from 10 Hz to 100 kHz
+     - channel_static: .noise, choppers static
+
+aux_switched also reads R_sc from the mean input current with chopping on,
+which agrees with the value from C_gate within 1 % at every corner. fps (1 Hz)
+and rbias (60 kohm) are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 12 12 10 12
+
+   * - corner
+     - transistors (kHz)
+     - model (kHz)
+     - bw_error_pct
+     - a0 fp1 (MHz)
+     - eta fx (kHz)
+     - eta
+     - R_sc (kohm)
+   * - tt_1v80_27
+     - 89.05
+     - 86.31
+     - 3.08
+     - 1.96
+     - 35.2
+     - 0.759
+     - 238.5
+   * - ss_1v62_105
+     - 60.79
+     - 65.76
+     - 8.17
+     - 1.55
+     - 25.8
+     - 0.713
+     - 225.7
+   * - ss_1v62_0
+     - 79.20
+     - 75.22
+     - 5.03
+     - 1.75
+     - 28.3
+     - 0.742
+     - 230.6
+   * - ff_1v98_0
+     - 107.73
+     - 106.75
+     - 0.90
+     - 2.43
+     - 43.7
+     - 0.780
+     - 248.5
+   * - ff_1v62_105
+     - 65.23
+     - 69.00
+     - 5.79
+     - 1.74
+     - 28.2
+     - 0.758
+     - 230.1
+
+The figures come from `signoff sim signoff/saar_sense.toml model --corner C`
+at commit 03d43cb, one corner a run. A corner takes about 80 s of one core.
+
+Model bandwidth high with the static chopper path
+-------------------------------------------------
+
+The first model took every amplifier parameter from the open-loop ac bench
+with static choppers and read 97.8 kHz at tt_1v80_27 against 89.0 kHz on the
+transistors, 10 % high. The static channel itself reads about 110 kHz in ac,
+so chopping costs about 19 % of bandwidth, while R_sc of 238 kohm accounts
+for 7 %. A transient of aux_path alone showed that the chopped path gives
+0.76 of the integrator slope that it gives with the choppers static. These
+are scratch runs of the decks in benches/model/ at tt_1v80_27 on the circuit
+of commit 732f1c1, which the model commits leave unchanged. That
+share is now the parameter eta, which moves the zero of the chopper path from
+46 to 35 kHz, and the model reads 86.3 kHz. The chopped crossover eta fx of
+25.8 to 43.7 kHz lies inside the plan's 25 to 45 kHz window.
+
+Model noise raised by R_sc
+--------------------------
+
+With the input noise placed at the amplifier input and scaled by G / (G + 1),
+.noise of the model read 7.6 % more than its parameter in a scratch deck of
+the model alone, because R_sc turns a
+voltage between the amplifier inputs into current through R1 and R2. The
+noise, the offset and the supply term now sit in series with SENSE_P.
+
+Unknown model parameters accepted
+---------------------------------
+
+ngspice warns of a parameter that the compiled model does not have ("Model
+issue") and runs on with the default. A model card once named a parameter of
+an earlier form of the chopper path, and the run went on with that path at its
+defaults. The model bench now fails on that warning.
+
+Second planted circuit fault
+----------------------------
+
+A Miller capacitor of output_stage typed ten times too small did not fail
+loop_phase_margin. With xcmp at 0.08 pF the channel loop crossed at 162 kHz
+with 88.8 degrees at tt_1v80_27, and with the nested capacitor tied to ground
+in place of OUT the margin read 59 to 61 degrees at tt_1v80_27, ss_1v62_105
+and ff_1v98_0 (stability bench on scratch copies of commit 732f1c1). The planted fault,
+tests/faults/feedback_strip_short.patch, types one strip of the first R2a
+chain 67.991 um long in place of 679.91. The gain at the middle code reads
+18.19 and 18.20 at tt_1v80_27 at the two common modes (transfer bench on a
+patched copy of commit 03d43cb), so transfer_typical fails, and the model
+bench on the same copy shows ratio_code16 at 18.15 against 20.02.

@@ -97,6 +97,8 @@ The last corner is the project's own. It is a crossing of the specification's ra
     make sim CORNER=ss_1v62_105    # every channel bench at one corner; prints each figure, tagged schematic or extracted
     make test                      # what CI runs: pytest, then signoff run on each configuration in signoff/, then the pending list
     make trim SEED=7               # production trim on mismatch sample 7 at 27 C and 1.8 V: the code and the residual gain error
+    make model                     # compiles model/saar_sense.va with OpenVAF into build/saar_sense.osdi
+    make model-params              # model bench at tt_1v80_27, parameters copied to model/parameters_tt_1v80_27.txt
 
     make layout                    # draws the auxiliary path, checks DRC and LVS, leaves the extracted netlists in build/extracted
     make picture                   # redraws doc/aux_path.png from the GDS
@@ -138,9 +140,10 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 | noise | .noise, choppers static | en_1k_nv |
 | swing | dc, 1 mA sourced and sunk with the input overdriven | high_mv, low_mv |
 | forced_offset | transient, chopping on, quiet supply, zero input, with 15 mV either way in series with one gate of the main input pair | offset_uv (own row correction_range) |
+| model | command bench `saar_sense.modelbench`: block benches in `benches/model/` fit the Verilog-A model, then the bandwidth deck runs on the transistors and the model runs in the same surroundings | bw_error_pct, and the fitted parameters (Design notes, Behavioural model) |
 | aux_path (signoff/aux_path.toml) | ac on the drawn path alone, fed from 9.5 kohm at the amplifier common mode, loaded by correction_stage and the nested Miller capacitor and its twin, choppers static, Tian probes in both common-mode loops | aux_cmfb_pm_deg, integrator_cmfb_pm_deg |
 
-The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. One planted circuit fault, `tests/faults/nested_miller_swapped.patch`, puts the nested Miller capacitor on the wrong integrator input, and signoff checks that the transfer_typical row then fails. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
+The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults each make the transfer_typical row fail: `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input, and `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
 One chop run at tt_1v80_27 takes 42 s on one core with the joined extraction of aux_path, 37 s on the schematic and 79 s on Magic's own extraction with one transistor a finger (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0` at commit b31008d, with `--schematic` for the second and a scratch configuration for the third, the three side by side on 8 cores, wall time of the command). The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 15a9154 with an empty HOME) took 27 min 14 s and 205 core-minutes on 8 cores: 151 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN on the pending rows alone, with the same figures as at 63e6678; the run at 45b252b took 25 min 50 s). CI aims at 30 minutes on 8 cores and meets it there. A 2-core machine needs about 95 minutes, because the chop runs of the locked offset and ripple rows, 240 transients with 30 mismatch samples at four corners and two common modes, are three quarters of the work.
 
