@@ -23,7 +23,7 @@ trim: layout
 	@printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n.option seed=$(SEED)\n.temp 27\n.param vdd=1.8\n' > build/trim/header.spice
 	@cat spice/gain_network.spice spice/bias.spice spice/clock_driver.spice spice/correction_stage.spice \
 		spice/main_stage.spice spice/output_stage.spice build/extracted/aux_path_merged.spice > build/trim/cells.spice
-	SIGNOFF_HEADER=$$PWD/build/trim/header.spice SIGNOFF_NETLIST=$$PWD/build/trim/cells.spice SIGNOFF_DIR=build/trim \
+	SIGNOFF_HEADER=$$PWD/build/trim/header.spice SIGNOFF_NETLIST=$$PWD/build/trim/cells.spice SIGNOFF_DIR=build/trim SIGNOFF_VDD=1.8 \
 		SIGNOFF_VCM=0 python3 -m saar_sense.trimbench
 
 gds:

@@ -35,9 +35,12 @@ def reading(code, folder, vdd=None, temp=None, vcm=0.0):
     conditions = [f".param code={code} vcm={vcm}"]
     if vdd is not None:
         conditions += [f".temp {temp}"]
+
+    # the reading deck sets vdd=1.8 after the header, and the later .param wins, so the corner's supply is set again last
+    supply = vdd if vdd is not None else float(os.environ["SIGNOFF_VDD"])
     deck = "\n".join([f"* trim reading {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
                       f'.include "{os.environ["SIGNOFF_NETLIST"]}"', deck_body(),
-                      *conditions, *([f".param vdd={vdd}"] if vdd is not None else []), ".end", ""])
+                      *conditions, f".param vdd={supply}", ".end", ""])
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -48,6 +51,9 @@ def reading(code, folder, vdd=None, temp=None, vcm=0.0):
         raise RuntimeError(f"ngspice failed at code {code}; see {path.with_suffix('.log')}")
     if vdd is not None and "TEMP = 27.0" not in log:
         raise RuntimeError(f"the production run did not run at 27 C; see {path.with_suffix('.log')}")
+    pin = re.search(r"(?m)^vdd\s+([-+0-9.eE]+)\s*$", log)
+    if not pin or abs(float(pin.group(1)) - supply) > 0.01:
+        raise RuntimeError(f"VDD at the pin is not {supply} V; see {path.with_suffix('.log')}")
     return [found["v5"]], [found["v25"]]
 
 

@@ -7,7 +7,7 @@ from saar_sense import fsmbench
 from saar_sense.fsmbench import BenchError, channel_lines, judge, parse_log, read_parameters
 
 CASES = Path(__file__).parent / "cases"
-MODEL = Path(__file__).parent.parent / "model" / "parameters_tt_1v80_27.txt"
+MODEL = CASES / "fsm_parameters.txt"
 
 
 def good_log():
