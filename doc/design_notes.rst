@@ -452,3 +452,16 @@ chain 67.991 um long in place of 679.91. The gain at the middle code reads
 18.19 and 18.20 at tt_1v80_27 at the two common modes (transfer bench on a
 patched copy of commit 03d43cb), so transfer_typical fails, and the model
 bench on the same copy shows ratio_code16 at 18.15 against 20.02.
+
+Corner readings of the trim bench at 1.8 V
+------------------------------------------
+
+The trim bench wrote the reading deck after the corner's header, and the deck
+sets ``vdd=1.8``. ngspice keeps the later ``.param``, so the corner step of
+gain_error ran at 1.8 V at every corner, with the corner's process and
+temperature (VDD at the pin read 1.79983 V at ss_1v62_105 in the trim run of
+CI at commit 732f1c1). The bench now sets the corner's supply last and fails
+when VDD at the pin differs from it by more than 10 mV. At ss_1v62_105 the
+corner error at 0.3 V common mode rose from 0.310 % to 0.444 % against the
+0.5 % of the specification (trim bench at that corner, commit 4ba0515),
+because the loop gain falls at 1.62 V.

@@ -40,7 +40,8 @@ eased.
      - Readings are averaged over at least 1 ms. trim_code refuses readings
        whose repeats spread by more than four times their expected noise.
      - tests of trim_code with noisy, unequal and garbled readings;
-       make model-mc (not built yet)
+       make model-mc (1,000 samples, 100 % within 0.3 %, none refused, at
+       commit 4ba0515)
    * - R4
      - The duty of CLK was missing from the offset budget. A duty d leaves
        (2d - 1) Vos4.
@@ -197,8 +198,10 @@ eased.
      - test_reading_noise_follows_density_and_time,
        test_spread_limit_at_the_expected_noise, test_noisy_good_parts_pass,
        test_old_noise_figure_refuses_most_good_parts and
-       test_noisy_part_with_a_garbled_reading_is_refused; make model-mc (not
-       built yet)
+       test_noisy_part_with_a_garbled_reading_is_refused; make model-mc,
+       whose reading noise is 41.8 uV from the model's density at
+       tt_1v80_27 and which refuses none of its 1,000 samples (commit
+       4ba0515)
    * - L2
      - A reading summed from the moment the input settles at the tester
        still holds the tail of the output step. A 0.4 V step with a 1.6 us
