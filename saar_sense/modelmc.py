@@ -18,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .fsmbench import read_parameters
 from .trim import (CODES, HIGH_INPUT, LOW_INPUT, READING_SECONDS, TARGET_GAIN, TRIMMED_ERROR_PCT, TrimError,
                    reading_noise, trim_code)
 
@@ -129,22 +130,6 @@ def gain_per_code(strip_list, kit, draws=None):
         r2b = resistance_between(leg_edges(resistors, code, "b"), "inp", "vref")
         gains.append((1 + r2a / r1a) * r2b / (r1b + r2b))
     return np.array(gains)
-
-
-def read_parameters(path=PARAMETERS):
-    """{name: value} of a parameters file, lines 'name value' with # comments."""
-    found = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        parts = line.split()
-        try:
-            name, value = parts
-            found[name] = float(value)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: cannot read {line!r}") from None
-    return found
 
 
 def model_parameter_names(source=MODEL_SOURCE):

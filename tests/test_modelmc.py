@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from saar_sense.modelmc import (GAIN_NETWORK, ModelError, gain_per_code, kit_mismatch, parse_batch, read_parameters,
+from saar_sense.modelmc import (GAIN_NETWORK, ModelError, gain_per_code, kit_mismatch, parse_batch,
                                 resistance_between, strip_resistance, strips, trim_sample)
 
 KIT = {"rsheet": 300.0, "rhead_ps": 300.0, "body_pelgrom": 0.03, "head_pelgrom": 0.07, "rbody_dw": 0.0}
@@ -41,15 +41,6 @@ def test_one_strip_drawn_high_moves_its_leg_only():
 def test_no_strip_fails():
     with pytest.raises(ModelError):
         strips("* nothing here\n")
-
-
-def test_parameters_read_and_garbled_fail(tmp_path):
-    path = tmp_path / "parameters.txt"
-    path.write_text("# generated\na0 1e4\nfx 35e3  # crossover\n")
-    assert read_parameters(path) == {"a0": 1e4, "fx": 35e3}
-    path.write_text("a0 = 1e4\n")
-    with pytest.raises(ModelError):
-        read_parameters(path)
 
 
 def batch_log(count, skip=None):
