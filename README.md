@@ -51,7 +51,7 @@ Each block is one SPICE subcircuit in `spice/`, kept by hand. The repeated unit 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". No figure comes from the behavioural model, which is not built yet. Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
+Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". The model bandwidth row, the trim state machine rows and the gain error at the corner come from the later `signoff run` at commit 4ba0515, which ran the corner step of the trim bench at the corner's supply (Design notes, Corner readings of the trim bench at 1.8 V) and gave 0.444 % at ss_1v62_105, 0.3 V. That run ended SIGNOFF FAIL on two items now in `signoff/pending`: the trim_fsm bench failed 2 of its checks and so could not judge the logic fault. Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63
 | ripple_integrator common-mode loop phase margin (deg) | 45 | 116.6 | ff_1v98_0, 0 V | met, aux_path extracted |
 | start-up settling to 1 mV (us) | 200 | 32.8 | ff_1v62_105 | met, aux_path extracted |
 | correction range, offset with 15 mV forced either way into the main path (uV, own row) | -100 to 100 | -25.6 (range -25.6 to 19.5) | ff_1v62_105, 0 V | met, aux_path extracted |
-| model bandwidth against the transistors (%) | 15 | not measured | | pending, no model yet |
+| model bandwidth against the transistors (%) | 15 | 8.17 | ss_1v62_105 | met, model against aux_path extracted, signoff run at 4ba0515 |
 | noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 104.7 (range 74.8 to 104.7) | ff_1v62_105 | missed, aux_path extracted |
 | distance from VDD sourcing 1 mA (mV, stretch) | 200 | 158.6 | ss_1v62_105 | met, aux_path extracted |
 | distance from ground sinking 1 mA (mV, stretch) | 200 | 186.9 | ss_1v62_105 | met, aux_path extracted |
@@ -154,7 +154,7 @@ Every input is synchronous to clk. A start in idle sets GAIN to 16 and asks for 
 
 A refused reading ends the trim at once with done and error, stimulus_high at 0 and GAIN back at 16. A reset at any time returns the machine to idle with GAIN at 16 and every status output at 0.
 
-The bench `trim_fsm` (`saar_sense/fsmbench.py` around `benches/trim_fsm/trim_fsm_tb.sv`) runs the machine in Icarus around a model of the channel and the ADC. The gain of each code, the offset, the closed loop's time constant and the noise density come from `model/parameters_tt_1v80_27.txt`, which is provisional until the behavioural model's bench generates it. The output settles with that time constant after each change of input or code, is quantised to 12 bits, and carries a fixed-seed first-order noise whose 1 ms mean has the noise of a reading that trim_code expects. The bench logs every reading as it sums it, and Python runs trim_code on those readings and compares the codes read, their order and the outcome with the machine's. It trims parts across the span and beyond both ends, refused readings (means out of range, gains of 17.6, 22.4 and below zero, all zeros, full scale, a refused candidate), uneven steps, ties and both end codes, starts while busy, and a reset in every state, each followed by a whole trim. It also checks that the machine summed exactly the samples of each logged reading, and that no output is unknown before the first clock edge, while reset is held and after it is released. The planted logic fault `tests/faults/neighbour_search_short.patch` stops the neighbour search one code early, and the trim_fsm_bench row must fail on it.
+The bench `trim_fsm` (`saar_sense/fsmbench.py` around `benches/trim_fsm/trim_fsm_tb.sv`) runs the machine in Icarus around a model of the channel and the ADC. The gain of each code, the offset, the closed loop's time constant and the noise density come from `model/parameters_tt_1v80_27.txt`, which `make model-params` generates from the model bench at tt_1v80_27. The output settles with that time constant after each change of input or code, is quantised to 12 bits, and carries a fixed-seed first-order noise whose 1 ms mean has the noise of a reading that trim_code expects. The bench logs every reading as it sums it, and Python runs trim_code on those readings and compares the codes read, their order and the outcome with the machine's. It trims parts across the span and beyond both ends, refused readings (means out of range, gains of 17.6, 22.4 and below zero, all zeros, full scale, a refused candidate), uneven steps, ties and both end codes, starts while busy, and a reset in every state, each followed by a whole trim. It also checks that the machine summed exactly the samples of each logged reading, and that no output is unknown before the first clock edge, while reset is held and after it is released. The planted logic fault `tests/faults/neighbour_search_short.patch` stops the neighbour search one code early, and the trim_fsm_bench row must fail on it.
 
 `rtl/flow.sh WORK` takes the machine through the kit's OpenROAD flow on sky130_fd_sc_hd with its work folders in WORK, outside the project and the kit. It repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate and a 50 MHz clock, and times the routed netlist with its parasitics in OpenSTA at one corner a session. The bench `trim_flow` (`saar_sense/flowbench.py`) runs it and prints the routing, DRC and antenna violations with the unrouted nets, and the worst of setup and hold slack at each corner.
 
