@@ -465,3 +465,16 @@ when VDD at the pin differs from it by more than 10 mV. At ss_1v62_105 the
 corner error at 0.3 V common mode rose from 0.310 % to 0.444 % against the
 0.5 % of the specification (trim bench at that corner, commit 4ba0515),
 because the loop gain falls at 1.62 V.
+
+Test parts placed on the nominal middle-code gain
+-------------------------------------------------
+
+The trim_fsm bench scaled each test part so that its middle-code reading
+predicts a chosen code, assuming a middle-code gain of exactly 20. The
+generated parameter file gives 20.0188, so the prediction fell one code off,
+and the refused-candidate and tie cases no longer read the code they were
+built around: 2 failed checks in `signoff run` at commit 4ba0515, which also
+left the logic fault unjudged. The scale now divides by the file's own
+middle-code gain. The bench then read 0 failures, and 86 with the planted
+logic fault (`signoff sim signoff/saar_sense.toml trim_fsm` on the mended
+bench at commit 1828353 and on a patched copy of it).

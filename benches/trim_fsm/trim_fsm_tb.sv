@@ -273,9 +273,9 @@ module trim_fsm_tb;
         noise_sigma = output_density / $sqrt(4.0 * tau);
     endtask
 
-    // scale that puts the middle code's prediction on a code
+    // scale that puts the middle code's prediction on a code, from the channel's own middle-code gain
     function automatic real scale_for(input integer code);
-        return 1.0 / (1.0 + (code - 16) * NOMINAL_STEP);
+        return 20.0 / (model_gain[16] * (1.0 + (code - 16) * NOMINAL_STEP));
     endfunction
 
     real span_scales [10] = '{0.97, 0.975, 0.98, 0.99, 1.002, 0.998, 1.01, 1.02, 1.025, 1.033};

@@ -51,7 +51,7 @@ Each block is one SPICE subcircuit in `spice/`, kept by hand. The repeated unit 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". The model bandwidth row, the trim state machine rows and the gain error at the corner come from the later `signoff run` at commit 4ba0515, which ran the corner step of the trim bench at the corner's supply (Design notes, Corner readings of the trim bench at 1.8 V) and gave 0.444 % at ss_1v62_105, 0.3 V. That run ended SIGNOFF FAIL on two items now in `signoff/pending`: the trim_fsm bench failed 2 of its checks and so could not judge the logic fault. Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
+Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". The model bandwidth row, the trim state machine rows and the gain error at the corner come from the later `signoff run` at commit 4ba0515, which ran the corner step of the trim bench at the corner's supply (Design notes, Corner readings of the trim bench at 1.8 V) and gave 0.444 % at ss_1v62_105, 0.3 V. That run ended SIGNOFF FAIL on the trim_fsm bench, whose refused-candidate and tie cases were placed on the nominal middle-code gain of an earlier hand-typed parameter file and missed their setup under the generated one (Design notes, Test parts placed on the nominal middle-code gain), and so also on the logic fault, which needs that row to pass without it. The bench now places its parts from the file's own middle-code gain. It then read 0 failures, and 86 with the logic fault (`signoff sim signoff/saar_sense.toml trim_fsm` on the mended bench at commit 1828353 and on a patched copy of it). Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
