@@ -427,7 +427,7 @@ Model noise raised by R_sc
 
 With the input noise placed at the amplifier input and scaled by G / (G + 1),
 .noise of the model read 7.6 % more than its parameter in a scratch deck of
-the model alone, because R_sc turns a
+the model alone, run on a working copy before commit 03d43cb, because R_sc turns a
 voltage between the amplifier inputs into current through R1 and R2. The
 noise, the offset and the supply term now sit in series with SENSE_P.
 

@@ -51,13 +51,13 @@ Each block is one SPICE subcircuit in `spice/`, kept by hand. The repeated unit 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". The model bandwidth row, the trim state machine rows and the gain error at the corner come from the later `signoff run` at commit 4ba0515, which ran the corner step of the trim bench at the corner's supply (Design notes, Corner readings of the trim bench at 1.8 V) and gave 0.444 % at ss_1v62_105, 0.3 V. That run ended SIGNOFF FAIL on the trim_fsm bench, whose refused-candidate and tie cases were placed on the nominal middle-code gain of an earlier hand-typed parameter file and missed their setup under the generated one (Design notes, Test parts placed on the nominal middle-code gain), and so also on the logic fault, which needs that row to pass without it. The bench now places its parts from the file's own middle-code gain. It then read 0 failures, and 86 with the logic fault (`signoff sim signoff/saar_sense.toml trim_fsm` on the mended bench at commit 1828353 and on a patched copy of it). Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
+Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". The model bandwidth row and the gain error at the corner come from CI at commit 5586de8 (`bash .ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/saar_sense.toml` ended SIGNOFF PASS with every other channel figure equal to those of 63e6678. Its trim bench reads the corner step at the corner's supply, which raised the gain error at ss_1v62_105, 0.3 V, from 0.310 % to 0.444 % (Design notes, Corner readings of the trim bench at 1.8 V). Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | offset, mean and three sigma (uV) | -100 to 100 | -79.0 (range -79.0 to 57.3) | ss_1v62_105, 0 V | met, aux_path extracted |
 | gain error after trim (%) | 0.3 | 0.091 | tt_1v80_27, 0.3 V | met, aux_path extracted |
-| gain error at the corner (%) | 0.5 | 0.310 | ss_1v62_105, 0.3 V | met, aux_path extracted |
+| gain error at the corner (%) | 0.5 | 0.444 | ss_1v62_105, 0.3 V | met, aux_path extracted, CI at 5586de8 |
 | ripple, worst sample (mV pp) | 2 | 0.139 | ff_1v98_0, 0.3 V | met, aux_path extracted |
 | supply rejection at 20 kHz (dB) | 40 | 46.4 | ss_1v62_105, 0.3 V | met, aux_path extracted |
 | closed-loop bandwidth (kHz) | 50 | 58.9 | ss_1v62_105, 0.3 V | met, aux_path extracted |
@@ -71,7 +71,7 @@ Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63
 | ripple_integrator common-mode loop phase margin (deg) | 45 | 116.6 | ff_1v98_0, 0 V | met, aux_path extracted |
 | start-up settling to 1 mV (us) | 200 | 32.8 | ff_1v62_105 | met, aux_path extracted |
 | correction range, offset with 15 mV forced either way into the main path (uV, own row) | -100 to 100 | -25.6 (range -25.6 to 19.5) | ff_1v62_105, 0 V | met, aux_path extracted |
-| model bandwidth against the transistors (%) | 15 | 8.17 | ss_1v62_105 | met, model against aux_path extracted, signoff run at 4ba0515 |
+| model bandwidth against the transistors (%) | 15 | 8.17 | ss_1v62_105 | met, model against aux_path extracted, CI at 5586de8 |
 | noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 104.7 (range 74.8 to 104.7) | ff_1v62_105 | missed, aux_path extracted |
 | distance from VDD sourcing 1 mA (mV, stretch) | 200 | 158.6 | ss_1v62_105 | met, aux_path extracted |
 | distance from ground sinking 1 mA (mV, stretch) | 200 | 186.9 | ss_1v62_105 | met, aux_path extracted |
@@ -194,7 +194,7 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 
 The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults each make the transfer_typical row fail: `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input, and `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
-One chop run at tt_1v80_27 takes 42 s on one core with the joined extraction of aux_path, 37 s on the schematic and 79 s on Magic's own extraction with one transistor a finger (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0` at commit b31008d, with `--schematic` for the second and a scratch configuration for the third, the three side by side on 8 cores, wall time of the command). The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 15a9154 with an empty HOME) took 27 min 14 s and 205 core-minutes on 8 cores: 151 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN on the pending rows alone, with the same figures as at 63e6678; the run at 45b252b took 25 min 50 s). CI aims at 30 minutes on 8 cores and meets it there. A 2-core machine needs about 95 minutes, because the chop runs of the locked offset and ripple rows, 240 transients with 30 mismatch samples at four corners and two common modes, are three quarters of the work.
+One chop run at tt_1v80_27 takes 42 s on one core with the joined extraction of aux_path, 37 s on the schematic and 79 s on Magic's own extraction with one transistor a finger (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0` at commit b31008d, with `--schematic` for the second and a scratch configuration for the third, the three side by side on 8 cores, wall time of the command). The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 5586de8 beside the shared documents, with an empty HOME) took 37 min 29 s of wall time on 8 cores, and its core-minutes were not measured: 353 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF PASS, an empty pending list). CI aims at 30 minutes on 8 cores and goes 7.5 minutes beyond it. The channel configuration alone took 34.6 minutes: the 240 chop runs of the locked offset and ripple rows are most of it, and the trim_flow bench adds about 6.6 minutes of OpenROAD on two threads and the model bench about 80 s a corner. A 2-core machine needs well over 95 minutes, which was not timed.
 
 ## Documents
 
