@@ -36,6 +36,64 @@ the wrong input and the gain read 14.2; that slip is kept as the planted
 circuit fault. CM2 was then set to 2.9 pF from the step response, which
 settles within 0.3 mV 12 us after a 0.5 V step at tt_1v80_27.
 
+Slow tail at 1.62 V
+-------------------
+
+After a step of the input from -25 to +25 mV and back, the output of the
+channel as signed off at commit 409783a settled fast and then along a slow
+tail. The settling bench on that circuit (scratch runs of benches/settling.sp
+with its steps at 10 and 55 us, the extracted aux_path and the schematics of
+the other blocks, at commit 04de7cd) left 32 mV at ff_1v62_105 and 21 mV at
+ss_1v62_105 10 us after the rising step, and 59 and 37 mV after the falling
+one. Neither level had settled to 0.1 % of the step 35 us after the step at
+ff_1v62_105, ss_1v62_105 or ss_1v62_0. Three causes were found, each with
+scratch runs at the same commit.
+
+The main path lost its gain at ff_1v62_105. The output PMOS, lvt at L = 0.5
+um, had only 0.33 V of gate drive there, and the PMOS mirror and its cascode
+above gp need about 0.32 V to stay saturated, so the cascode on gp sat 78 mV
+into triode at mid-scale and 128 mV at an output of 0.4 V. The integrator
+output had to move 72 mV for each volt at the output (2 to 5 mV elsewhere),
+and the offset loop slewed it after every step. The first attempt only
+re-shared the headroom (the cascode bias diode twice as wide, the cascodes
+twice as wide) and moved the figure to 53 mV/V with little change in the tail.
+The second attempt lengthened the output PMOS to L = 1 um at the same W/L,
+which raised its gate drive by 75 mV at every corner, with its translinear
+replica at the same length, the mirror three times as wide and the cascodes
+four times as wide. The integrator then moved 4 mV/V at ff_1v62_105, and
+the tail there 10 us after the rising step fell from 32 to 15 mV. The falling
+step stayed slow at every corner (13 mV left 16 us after it at ss_1v62_105).
+
+The falling step was slower than the rising one because CM2 feeds the
+integrator from one input only. Half of its current is common mode, and it
+pulled the integrator input common mode down by 70 mV during the fall at
+tt_1v80_27, which takes the integrator input pair close to triode. With the
+twin driven from an ideal inverted copy of the output (a scratch deck only)
+both steps left the same tail, which confirmed the cause. The third attempt
+scaled CM1 and CM2 down together by 2, 3 and 4. The ratio that sets the
+doublet stays, the loop crosses over that much higher above it, and the
+common-mode charge at the integrator inputs falls with CM2. At a factor of 3
+(CM1 0.27 pF a side, CM2 0.96 pF) the worst settling time over the five
+corners and both common modes is 21.0 us (ff_1v62_105, 0 V), against 17.5 us
+at a factor of 4, and the channel loop keeps 73.0 degrees of phase margin
+at ss_1v62_105 against 68.9 at a factor of 4 (stability in the same scratch
+runs). The factor of 3 was kept. With it the 30-sample chop run at ss_1v62_105
+reads -76.9 uV of offset and 0.118 mV of ripple (`signoff sim
+signoff/saar_sense.toml chop --corner ss_1v62_105 --samples 30` on the
+uncommitted circuit of this entry over commit 04de7cd), against -79.0 uV
+before.
+
+Start-up time read 10 us short
+------------------------------
+
+The start-up figure subtracted the end of the supply ramp from a settling
+time that the measurement already counts from the end of the ramp, so every
+start-up figure up to commit 409783a read 10 us short (32.8 us at ff_1v62_105
+was 42.8 us). A test of the figure on a known exponential found it. The
+figure is now counted once from the end of the ramp, and its final level must
+come from two windows of 20 periods that agree within 0.1 mV, with the output
+inside the 1 mV band before the last window starts, or the row fails.
+
 Chopped start from the mean static state
 ----------------------------------------
 
@@ -421,6 +479,32 @@ of commit 732f1c1, which the model commits leave unchanged. That
 share is now the parameter eta, which moves the zero of the chopper path from
 46 to 35 kHz, and the model reads 86.3 kHz. The chopped crossover eta fx of
 25.8 to 43.7 kHz lies inside the plan's 25 to 45 kHz window.
+
+Bandwidth tones and the gain network's capacitance
+--------------------------------------------------
+
+After CM1 and CM2 were scaled down (Slow tail at 1.62 V) the closed loop
+reaches 250 to 420 kHz, so the bandwidth bench's tones were moved to 10, 100,
+150, 200, 250, 300, 400 and 600 kHz. With them the 10 kHz tone read 19.32
+against 20.02 for the same tone alone at tt_1v80_27 (scratch decks at commit
+04de7cd), and the figure moved with the start of the window. Each tone was
+fitted on its own with an offset and a drift over one period of 10 kHz, and
+the distortion products between the tones, which are harmonics of the window
+too, leaked into the 10 kHz tone through the drift term. The tones are now
+fitted together with every harmonic of the window up to 1.3 MHz
+(measure.tone_gains), which reads 20.02 from every start.
+
+The model then read the closed-loop bandwidth 18 to 19 % below the transistors
+(the model bench at tt_1v80_27, ss_1v62_105 and ff_1v62_105 on the same
+circuit). Its open-loop fit matched the transistors within 1 % of gain up to 1
+MHz, but its gain network had no capacitance, while each res_high_po strip
+carries its own capacitance to the body. Across R2 of 194 kohm that
+capacitance lifts the closed-loop gain within the new bandwidth. The model now
+gives each of its four resistors a tee with the strips' capacitance per ohm
+(cr) at its middle, fitted from the phase of the gain network around an ideal
+amplifier at 100 kHz. cr reads 7.0e-18 F per ohm at tt_1v80_27, and the
+model's bandwidth lies 5.3 to 5.9 % below the transistors at those three
+corners.
 
 Model noise raised by R_sc
 --------------------------

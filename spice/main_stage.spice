@@ -31,12 +31,13 @@ xm6 gn ncas fold_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 
 * pmos mirror and cascodes
 xmcpn pcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xm9 source_a node_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm10 source_b node_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* lvt near the output pmos density, so node_a sits where gp does
-xm7 node_a pcas source_a vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm8 gp pcas source_b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* leaves the mirror about 50 mV above saturation, the rest of the headroom to the cascodes
+xm9 source_a node_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm10 source_b node_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* wide, so the mirror needs little of the output pmos gate drive, the headroom of the cascoded pair at ff, 1.62 V and 105 C
+xm7 node_a pcas source_a vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm8 gp pcas source_b vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * floating current source
 xmfa node_b vbp node_a vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,8 +47,8 @@ xmfb node_a vbn node_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.5
 xmcp gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcn gp vbn gn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* translinear references, 1/32 replicas of the output pair
-xmrp1 rep_p rep_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.875 l=0.5 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
+* translinear references, 1/32 replicas of the output pair at the same lengths
+xmrp1 rep_p rep_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
 xmrp2 vbp vbp rep_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrpn vbp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrnp vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
