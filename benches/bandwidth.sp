@@ -12,13 +12,13 @@ rsup vsup vdd 1
 
 * eight tones of 0.5 mV, whole periods in 100 us, as in saar_sense.figures
 isense 0 rail_p dc 0 sin(0 {0.5m/rsense} 10k)
-isense40 0 rail_p dc 0 sin(0 {0.5m/rsense} 40k)
-isense60 0 rail_p dc 0 sin(0 {0.5m/rsense} 60k)
-isense80 0 rail_p dc 0 sin(0 {0.5m/rsense} 80k)
 isense100 0 rail_p dc 0 sin(0 {0.5m/rsense} 100k)
-isense120 0 rail_p dc 0 sin(0 {0.5m/rsense} 120k)
 isense150 0 rail_p dc 0 sin(0 {0.5m/rsense} 150k)
 isense200 0 rail_p dc 0 sin(0 {0.5m/rsense} 200k)
+isense250 0 rail_p dc 0 sin(0 {0.5m/rsense} 250k)
+isense300 0 rail_p dc 0 sin(0 {0.5m/rsense} 300k)
+isense400 0 rail_p dc 0 sin(0 {0.5m/rsense} 400k)
+isense600 0 rail_p dc 0 sin(0 {0.5m/rsense} 600k)
 vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edge} {period})
 
 * integrator outputs and inputs held at the mean of the two static states
@@ -46,7 +46,8 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 120u 0 10n
+save v(out) v(vref) v(sense_p) v(sense_n)
+tran 1n 120u 0 20n
 wrdata bandwidth.dat v(out) v(sense_p) v(sense_n)
 .endc
 .end

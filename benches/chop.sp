@@ -5,7 +5,7 @@ chop: offset and ripple with chopping on, quiet and with a square wave on vdd
 .param clock_static=0
 .param period=500n edge=2n
 .param v3p_start=0.5 v3n_start=0.5 xp_start=0.6 xn_start=0.6
-.param wave1_start=34u wave2_start=54u cycles=40
+.param wave1_start=30u wave2_start=46u cycles=32
 
 * supply through 1 ohm, a 20 mV square wave about the mean, in phase with the clock edge, then a quarter period later
 vsup vsup 0 {vdd}
@@ -22,6 +22,9 @@ vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edg
 * integrator outputs and inputs held at the mean of the two static states
 .ic v(xdut.xop.int_outp)={v3p_start} v(xdut.xop.int_outn)={v3n_start}
 + v(xdut.xop.int_inp)={xp_start} v(xdut.xop.int_inn)={xn_start}
+
+* klu factors this deck about a tenth faster than the default solver
+.option klu
 
 .control
 set num_threads=1
@@ -45,7 +48,8 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 74u 0 10n
+save v(out) v(vref) v(xdut.xop.int_outp) v(xdut.xop.int_outn)
+tran 1n 62u 0 10n
 wrdata chop.dat v(out) v(vref) v(xdut.xop.int_outp) v(xdut.xop.int_outn)
 .endc
 .end

@@ -86,7 +86,8 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 34u 0 10n
+save v(out) v(vref) v(int_outp) v(int_outn)
+tran 1n 24u 0 20n
 wrdata forced_offset.dat v(out) v(vref) v(int_outp) v(int_outn)
 .endc
 .end

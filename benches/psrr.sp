@@ -40,7 +40,8 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 120u 0 10n
+save v(out) v(vdd_source)
+tran 1n 120u 0 20n
 wrdata psrr.dat v(out) v(vdd_source)
 .endc
 .end

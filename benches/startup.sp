@@ -15,7 +15,8 @@ vclock clk_source 0 pulse(0 {vdd} 10u {edge} {edge} {period/2-edge} {period})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 150u 0 10n uic
+save v(out)
+tran 1n 100u 0 20n uic
 wrdata startup.dat v(out)
 .endc
 .end

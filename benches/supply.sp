@@ -39,7 +39,8 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 30u 0 10n
+save i(vsup)
+tran 1n 30u 0 20n
 wrdata supply.dat i(vsup)
 .endc
 .end

@@ -10,8 +10,8 @@ transfer: gain of the whole channel from -25 mV and +25 mV with chopping on
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
-* levels of 0, -25 and +25 mV, each held 20 us, windows as in saar_sense.figures
-isense 0 rail_p pwl(0 0 14u 0 14.1u {-25m/rsense} 34u {-25m/rsense} 34.1u {25m/rsense} 54u {25m/rsense})
+* 0 mV for 42 us, then -25 mV and +25 mV for 80 us each, levels as in saar_sense.figures
+isense 0 rail_p pwl(0 0 42u 0 42.1u {-25m/rsense} 122u {-25m/rsense} 122.1u {25m/rsense} 202u {25m/rsense})
 vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edge} {period})
 
 * integrator outputs and inputs held at the mean of the two static states
@@ -39,7 +39,7 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 54u 0 10n
+tran 1n 202u 0 10n
 wrdata transfer.dat v(out) v(sense_p) v(sense_n)
 .endc
 .end

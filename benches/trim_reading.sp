@@ -1,17 +1,19 @@
-trim reading: outputs at +5 mV and +25 mV with chopping on, each averaged over 20 periods
+trim reading: the output at a sequence of gain codes and inputs with chopping on
 .include ../spice/saar_sense.spice
 .include channel.spice
 .param vdd=1.8
 .param clock_static=0
 .param period=500n edge=2n
 .param v3p_start=0.5 v3n_start=0.5 xp_start=0.6 xn_start=0.6
+.param input=5m
 
 * supply through 1 ohm
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
-* +5 mV for 25 us, then +25 mV for 25 us
-isense 0 rail_p pwl(0 {5m/rsense} 25u {5m/rsense} 25.1u {25m/rsense} 50u {25m/rsense})
+* input across the sense resistor, set in volts
+vinput input 0 {input}
+ginput 0 rail_p input 0 {1/rsense}
 vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edge} {period})
 
 * integrator outputs and inputs held at the mean of the two static states
@@ -20,6 +22,8 @@ vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let a_p = v(xdut.xop.int_outp)
 let a_n = v(xdut.xop.int_outn)
@@ -38,8 +42,9 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 50u 0 10n
-meas tran v5 avg v(out) from=15u to=25u
-meas tran v25 avg v(out) from=40u to=50u
+
+* saar_sense.trimbench writes the levels: vinput and the GAIN sources as pwl, and the transient over them
+.include levels.spice
+wrdata reading.dat v(out) v(sense_p) v(sense_n) v(g0) v(g1) v(g2) v(g3) v(g4)
 .endc
 .end

@@ -5,6 +5,7 @@ module saar_sense(vdd, vss, sense_p, sense_n, vref, out, ibias, clk, g0, g1, g2,
 inout vdd, vss, sense_p, sense_n, vref, out, ibias, clk, g0, g1, g2, g3, g4;
 electrical vdd, vss, sense_p, sense_n, vref, out, ibias, clk, g0, g1, g2, g3, g4;
 electrical sense_in, inp, inm, chop, main, second, supply_mean, noise;
+electrical r1n_mid, r1p_mid, r2n_mid, r2p_mid;
 
 // gain network, r2 = ratio r1 in both legs
 parameter real r1 = 10e3 from (0:inf);
@@ -44,6 +45,7 @@ parameter real ratio_31 = 20.5997 from (0:inf);
 // amplifier inputs
 parameter real rsc = 250e3 from (0:inf);
 parameter real cin = 1e-12 from [0:inf);
+parameter real cr = 0 from [0:inf);
 
 // main path
 parameter real a0 = 3e8 from (0:inf);
@@ -117,11 +119,19 @@ analog begin
     // offset, noise and supply terms in series with sense_p, 1 mohm of source resistance
     I(sense_p, sense_in) <+ 1e3 * (V(sense_p, sense_in) + vos + V(noise, vss) + psr * (V(vdd, vss) - V(supply_mean, vss)));
 
-    // difference amplifier
-    I(sense_n, inm) <+ V(sense_n, inm) / r1;
-    I(sense_in, inp) <+ V(sense_in, inp) / r1;
-    I(inm, out) <+ V(inm, out) / (ratio * r1);
-    I(inp, vref) <+ V(inp, vref) / (ratio * r1);
+    // difference amplifier, each resistor a tee with the strips' capacitance cr per ohm at its middle
+    I(sense_n, r1n_mid) <+ V(sense_n, r1n_mid) / (r1 / 2);
+    I(r1n_mid, inm) <+ V(r1n_mid, inm) / (r1 / 2);
+    I(r1n_mid, vss) <+ ddt(cr * r1 * V(r1n_mid, vss));
+    I(sense_in, r1p_mid) <+ V(sense_in, r1p_mid) / (r1 / 2);
+    I(r1p_mid, inp) <+ V(r1p_mid, inp) / (r1 / 2);
+    I(r1p_mid, vss) <+ ddt(cr * r1 * V(r1p_mid, vss));
+    I(inm, r2n_mid) <+ V(inm, r2n_mid) / (ratio * r1 / 2);
+    I(r2n_mid, out) <+ V(r2n_mid, out) / (ratio * r1 / 2);
+    I(r2n_mid, vss) <+ ddt(cr * ratio * r1 * V(r2n_mid, vss));
+    I(inp, r2p_mid) <+ V(inp, r2p_mid) / (ratio * r1 / 2);
+    I(r2p_mid, vref) <+ V(r2p_mid, vref) / (ratio * r1 / 2);
+    I(r2p_mid, vss) <+ ddt(cr * ratio * r1 * V(r2p_mid, vss));
 
     // input chopper and gate capacitance
     I(inp, inm) <+ V(inp, inm) / rsc;

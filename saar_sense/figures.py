@@ -7,31 +7,52 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, NotSettled, f3db, gain_at, interval_mean, linear_range, peak_to_peak,
-                      period_mean, settled_mean, settling_time)
+from .measure import (MeasureError, NotSettled, f3db, first_settled_mean, gain_at, interval_mean, linear_range, peak_to_peak,
+                      period_mean, settled_mean, tone_gains, settling_time, step_settling)
 from .waveform import column, read_wrdata
 
 GAIN = 20.0
 PERIOD = 500e-9
 
 # chop timeline, as in benches/chop.sp
-QUIET = 30e-6
-EDGE_WINDOWS = 50e-6
-QUARTER_WINDOWS = 70e-6
+QUIET = 26e-6
+EDGE_WINDOWS = 42e-6
+QUARTER_WINDOWS = 58e-6
 WINDOW_PERIODS = 4
 AGREEMENT = 2e-6
 
-# transfer levels, as in benches/transfer.sp
-LEVELS = {"zero": (14e-6, 0.0), "low": (34e-6, -25e-3), "high": (54e-6, 25e-3)}
-LEVEL_PERIODS = 8
+# forced_offset windows, as in benches/forced_offset.sp
+FORCED_START = 20e-6
+
+# the first level of a run and every level after a step of input or code are read
+# once two successive windows agree, searched from FIRST_WAIT after the step
+FIRST_WAIT = 20e-6
+SETTLE_PERIODS = 20
+SETTLE_AGREEMENT = 20e-6
+
+# transfer levels (step, end, input), as in benches/transfer.sp
+LEVELS = {"zero": (0.0, 42e-6, 0.0), "low": (42e-6, 122e-6, -25e-3), "high": (122e-6, 202e-6, 25e-3)}
+INPUT_TOLERANCE = 1e-3
+
+# settling steps, as in benches/settling.sp
+STEPS = (10e-6, 70e-6, 130e-6)
+STEP_BAND = 1e-3
+FINAL_PERIODS = 20
+FINAL_AGREEMENT = 100e-6
 
 PSRR_TONE = 20e3
 PSRR_AMPLITUDE = 20e-3
 PSRR_START = 20e-6
 
-TONES = (10e3, 40e3, 60e3, 80e3, 100e3, 120e3, 150e3, 200e3)
+TONES = (10e3, 100e3, 150e3, 200e3, 250e3, 300e3, 400e3, 600e3)
 TONE_START = 20e-6
 TONE_STOP = 120e-6
+TONE_HIGHEST = 1.3e6
+
+# range points, as in benches/range.sp: eight halvings of a 5 mV bracket leave about 20 uV
+RANGE_TOLERANCE = 1e-3
+RANGE_MIDDLE = (-10e-3, 10e-3)
+RANGE_RESOLUTION = 25e-6
 
 RAMP_END = 10e-6
 SETTLE_BAND = 1e-3
@@ -58,23 +79,41 @@ def forced_offset(data):
     """Offset with a dc offset forced into the main path, and the integrator output split that cancels it."""
     t = column(data, "time")
     error = (column(data, "v(out)") - column(data, "v(vref)")) / GAIN
-    offset = settled_mean(t, error, QUIET, PERIOD, WINDOW_PERIODS, AGREEMENT)
+    offset = settled_mean(t, error, FORCED_START, PERIOD, WINDOW_PERIODS, AGREEMENT)
     split = column(data, "v(int_outp)") - column(data, "v(int_outn)")
-    split_mean = period_mean(t, split, QUIET + WINDOW_PERIODS * PERIOD, PERIOD, WINDOW_PERIODS)
+    split_mean = period_mean(t, split, FORCED_START + WINDOW_PERIODS * PERIOD, PERIOD, WINDOW_PERIODS)
     return {"offset_uv": offset * 1e6, "integrator_split_v": split_mean}
 
 
 def transfer(data):
-    """Gain from the -25 mV and +25 mV levels, each averaged over whole periods at its end."""
+    """Gain from the -25 mV and +25 mV levels, each read once it has settled."""
     t, out = column(data, "time"), column(data, "v(out)")
     differential = column(data, "v(sense_p)") - column(data, "v(sense_n)")
+    window = SETTLE_PERIODS * PERIOD
     level = {}
-    for name, (end, _) in LEVELS.items():
-        start = end - LEVEL_PERIODS * PERIOD
-        level[name] = (period_mean(t, out, start, PERIOD, LEVEL_PERIODS),
-                       period_mean(t, differential, start, PERIOD, LEVEL_PERIODS))
+    settled = {}
+    for name, (step, end, nominal) in LEVELS.items():
+        value, read = first_settled_mean(t, out, step + FIRST_WAIT, end, PERIOD, SETTLE_PERIODS, SETTLE_AGREEMENT)
+        applied = period_mean(t, differential, read, PERIOD, SETTLE_PERIODS)
+        if abs(applied - nominal) > INPUT_TOLERANCE:
+            raise MeasureError(f"{name} level reads {applied * 1e3:.3f} mV at the input, not {nominal * 1e3:g} mV")
+        level[name] = (value, applied)
+        settled[f"{name}_settled_us"] = (read - window - step) * 1e6
     gain = (level["high"][0] - level["low"][0]) / (level["high"][1] - level["low"][1])
-    return {"gain": gain, "out_zero_v": level["zero"][0], "out_low_v": level["low"][0], "out_high_v": level["high"][0]}
+    return {"gain": gain, "out_zero_v": level["zero"][0], "out_low_v": level["low"][0], "out_high_v": level["high"][0],
+            **settled}
+
+
+def settling(data):
+    """Time from each input step until the output stays within 0.1 % of the step of its final level, the worse of the two."""
+    t, out = column(data, "time"), column(data, "v(out)")
+    up, down, end = STEPS
+    high = settled_mean(t, out, down - 2 * FINAL_PERIODS * PERIOD, PERIOD, FINAL_PERIODS, FINAL_AGREEMENT)
+    low = settled_mean(t, out, end - 2 * FINAL_PERIODS * PERIOD, PERIOD, FINAL_PERIODS, FINAL_AGREEMENT)
+    rise, _ = step_settling(t, out, up, down, STEP_BAND, PERIOD, FINAL_PERIODS, FINAL_AGREEMENT, low)
+    fall, _ = step_settling(t, out, down, end, STEP_BAND, PERIOD, FINAL_PERIODS, FINAL_AGREEMENT, high)
+    return {"settle_us": max(rise, fall) * 1e6, "rise_us": rise * 1e6, "fall_us": fall * 1e6,
+            "out_high_v": high, "out_low_v": low}
 
 
 def psrr(data):
@@ -89,7 +128,7 @@ def bandwidth(data):
     """-3 dB point of the tones against the lowest, each fitted against the input."""
     t, out = column(data, "time"), column(data, "v(out)")
     differential = column(data, "v(sense_p)") - column(data, "v(sense_n)")
-    gains = [abs(gain_at(t, differential, out, tone, TONE_START, TONE_STOP)) for tone in TONES]
+    gains = [abs(gain) for gain in tone_gains(t, differential, out, TONES, TONE_START, TONE_STOP, TONE_HIGHEST)]
     figures = {f"gain_{int(tone / 1e3)}k": gain for tone, gain in zip(TONES, gains)}
     figures["f3db_khz"] = f3db(np.array(TONES), np.array(gains), gains[0]) / 1e3
     return figures
@@ -97,8 +136,8 @@ def bandwidth(data):
 
 def range_(data):
     """Ends of the output range where the error from the line through the middle reaches 1 mV."""
-    differential = column(data, "v(sense_p)") - column(data, "v(sense_n)")
-    low, high = linear_range(differential, column(data, "v(out)"), 1e-3, (-10e-3, 10e-3))
+    differential = column(data, "sense_p") - column(data, "sense_n")
+    low, high = linear_range(differential, column(data, "out"), RANGE_TOLERANCE, RANGE_MIDDLE, RANGE_RESOLUTION)
     return {"low_v": min(low, high), "high_v": max(low, high)}
 
 
@@ -112,11 +151,15 @@ def supply(data):
 def startup(data):
     """Time from the end of the supply ramp until the output stays within 1 mV of its final value."""
     t, out = column(data, "time"), column(data, "v(out)")
-    final = period_mean(t, out, t[-1] - 10 * PERIOD, PERIOD, 10)
-    return {"settle_us": (settling_time(t, out, final, SETTLE_BAND, RAMP_END) - RAMP_END) * 1e6, "final_v": final}
+    window = FINAL_PERIODS * PERIOD
+    final = settled_mean(t, out, t[-1] - 2 * window, PERIOD, FINAL_PERIODS, FINAL_AGREEMENT)
+    elapsed = settling_time(t, out, final, SETTLE_BAND, RAMP_END)
+    if RAMP_END + elapsed > t[-1] - window:
+        raise NotSettled(final, out[-1], SETTLE_BAND)
+    return {"settle_us": elapsed * 1e6, "final_v": final}
 
 
-BENCHES = {"chop": chop, "forced_offset": forced_offset, "transfer": transfer, "psrr": psrr, "bandwidth": bandwidth, "range": range_,
+BENCHES = {"chop": chop, "forced_offset": forced_offset, "transfer": transfer, "settling": settling, "psrr": psrr, "bandwidth": bandwidth, "range": range_,
            "supply": supply, "startup": startup}
 
 

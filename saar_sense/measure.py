@@ -19,10 +19,10 @@ class MeasureError(ValueError):
 
 
 class NotSettled(MeasureError):
-    def __init__(self, first, second, tolerance):
-        super().__init__(
+    def __init__(self, first, second, tolerance, message=None):
+        super().__init__(message or (
             f"successive windows differ by {abs(second - first):.4g}, "
-            f"tolerance {tolerance:.4g} (first {first:.9g}, second {second:.9g})")
+            f"tolerance {tolerance:.4g} (first {first:.9g}, second {second:.9g})"))
         self.first = first
         self.second = second
         self.tolerance = tolerance
@@ -76,6 +76,33 @@ def settled_mean(t, y, start, period, count, tolerance):
     return second
 
 
+def first_settled_mean(t, y, start, stop, period, count, tolerance):
+    """Level held after a step, read from the first pair of windows that agree.
+
+    Two successive windows of count periods each start at start and slide
+    forward one period at a time. The first pair whose means agree within
+    tolerance gives the level, the mean of the later window. Returns (level,
+    start of the later window). NotSettled, carrying the means of the last pair
+    tried, is raised when the later window would pass stop first.
+    """
+    start = _real("start", start)
+    stop = _real("stop", stop)
+    period = _positive("period", period)
+    count = _count(count)
+    periods = math.floor((stop - start) / period + 1e-6)
+    if periods < 2 * count:
+        raise MeasureError(f"[{start:.6g}, {stop:.6g}] is shorter than two windows of {count} periods")
+
+    # each window mean is the mean of its whole periods, so every period is integrated once
+    means = [period_mean(t, y, start + index * period, period, 1) for index in range(periods)]
+    for index in range(periods - 2 * count + 1):
+        first = math.fsum(means[index:index + count]) / count
+        second = math.fsum(means[index + count:index + 2 * count]) / count
+        if windows_agree(first, second, tolerance):
+            return second, start + (index + count) * period
+    raise NotSettled(first, second, tolerance)
+
+
 def sine_fit(t, y, frequency, start, stop):
     """Fit y = offset + a sin(2 pi f t) + b cos(2 pi f t) + c (t - start).
 
@@ -96,6 +123,48 @@ def gain_at(t, x, y, frequency, start, stop):
     if input_phasor == 0:
         raise MeasureError(f"input has no component at {frequency:g} Hz")
     return output_phasor / input_phasor
+
+
+def tone_gains(t, x, y, frequencies, start, stop, highest):
+    """Complex ratios of y to x at several tones fitted together.
+
+    Both are fitted with an offset, a drift and every harmonic of the window
+    up to highest, so that distortion products between the tones, which are
+    harmonics of the window too, cannot leak into a tone through the drift
+    term. Each tone must be a whole harmonic of the window.
+    """
+    t, x = _trace(t, x)
+    _, y = _trace(t, y)
+    times, _ = _window(t, x, start, stop)
+    start, stop = times[0], times[-1]
+    span = stop - start
+    harmonics = []
+    for frequency in frequencies:
+        periods = _positive("frequency", frequency) * span
+        if round(periods) < 1 or abs(periods - round(periods)) > WHOLE_PERIOD_TOLERANCE:
+            raise MeasureError(f"window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
+        harmonics.append(round(periods))
+    count = round(_positive("highest", highest) * span)
+    if count < max(harmonics):
+        raise MeasureError(f"highest harmonic {count} lies below the highest tone's {max(harmonics)}")
+
+    points = SAMPLES_PER_PERIOD * count
+    grid = start + span * np.arange(points) / points
+    columns = [np.ones(points), (grid - start) / span]
+    for harmonic in range(1, count + 1):
+        angle = 2 * math.pi * harmonic * (grid - start) / span
+        columns += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(columns)
+    fits = [np.linalg.lstsq(basis, np.interp(grid, t, values), rcond=None)[0] for values in (x, y)]
+
+    gains = []
+    for frequency, harmonic in zip(frequencies, harmonics):
+        index = 2 * harmonic
+        tone_in = complex(fits[0][index], fits[0][index + 1])
+        if abs(tone_in) == 0:
+            raise MeasureError(f"input has no component at {frequency:g} Hz")
+        gains.append(complex(fits[1][index], fits[1][index + 1]) / tone_in)
+    return gains
 
 
 def f3db(frequencies, magnitudes, reference):
@@ -153,18 +222,52 @@ def settling_time(t, y, final, tolerance, start):
     return float(crossing - times[0])
 
 
-def linear_range(x, y, tolerance, middle):
-    """Ends of the linear range of y against x from a dc sweep.
+def step_settling(t, y, step, stop, fraction, period, count, agreement, before):
+    """Settling after a step at time step, from a hold that ends at stop.
+
+    The final level is the mean of the last count periods before stop, and the
+    count periods before them must agree with it within agreement, or
+    NotSettled is raised. The band is fraction of the step from the level
+    before, given as before. Returns (time from step to the last moment y lies
+    outside the band, final level). A waveform still outside the band in the
+    last window has not settled either.
+    """
+    step = _real("step", step)
+    stop = _real("stop", stop)
+    window = _count(count) * _positive("period", period)
+    if not step < stop - 2 * window:
+        raise MeasureError(f"hold from {step:.4g} to {stop:.4g} is shorter than two windows of {window:.4g}")
+    final = settled_mean(t, y, stop - 2 * window, period, count, agreement)
+    band = _positive("fraction", fraction) * abs(final - _real("before", before))
+    if band == 0:
+        raise MeasureError("the step is zero")
+    t, y = _trace(t, y)
+    held = t <= stop + EDGE_SLACK
+    elapsed = settling_time(t[held], y[held], final, band, step)
+    if step + elapsed > stop - window:
+        raise NotSettled(final, y[held][-1], band, f"still outside the band of {band:.4g} about {final:.9g} "
+                         f"at {(step + elapsed) * 1e6:.4g} us, in the last window before {stop * 1e6:.4g} us")
+    return elapsed, final
+
+
+def linear_range(x, y, tolerance, middle, resolution):
+    """Ends of the linear range of y against x from dc points in any order.
 
     A least-squares line is fitted through the points with x inside middle =
-    (x_low, x_high). From the centre of that window the sweep is walked down
-    and up until |y - line| first exceeds tolerance, and the crossing is
-    interpolated. Returns (low_y, high_y), the output itself (the line plus
-    the tolerance, with the error's sign) at the low-x and at the high-x end,
-    so an inverting channel gives low_y above high_y.
+    (x_low, x_high). From the point nearest the centre of that window the
+    points are walked down and up in x until |y - line| first exceeds
+    tolerance, and the crossing is interpolated between that point and its
+    inner neighbour, which must lie within resolution of it in x. Returns
+    (low_y, high_y), the output itself (the line plus the tolerance, with the
+    error's sign) at the low-x and at the high-x end, so an inverting channel
+    gives low_y above high_y.
     """
-    x, y = _trace(x, y, increasing=False)
+    x = _array("x", x)
+    y = _array("y", y)
+    if x.shape != y.shape:
+        raise MeasureError(f"x and y differ in length ({len(x)} and {len(y)})")
     tolerance = _positive("tolerance", tolerance)
+    resolution = _positive("resolution", resolution)
     try:
         x_low, x_high = middle
     except (TypeError, ValueError):
@@ -173,10 +276,10 @@ def linear_range(x, y, tolerance, middle):
     x_high = _real("x_high", x_high)
     if not x_low < x_high:
         raise MeasureError(f"middle window ({x_low}, {x_high}) is empty")
-    if x[0] > x[-1]:
-        x, y = x[::-1], y[::-1]
+    order = np.argsort(x, kind="stable")
+    x, y = x[order], y[order]
     if np.any(np.diff(x) <= 0):
-        raise MeasureError("x must be strictly monotonic")
+        raise MeasureError("x holds a repeated value")
 
     inside = (x >= x_low) & (x <= x_high)
     if np.count_nonzero(inside) < MIN_FIT_POINTS:
@@ -192,8 +295,11 @@ def linear_range(x, y, tolerance, middle):
     for direction, points in ((-1, range(centre, -1, -1)), (1, range(centre, len(x)))):
         far = next((index for index in points if abs(error[index]) > tolerance), None)
         if far is None:
-            raise MeasureError(f"y stays within {tolerance:.4g} of the line to the end of the sweep")
+            raise MeasureError(f"y stays within {tolerance:.4g} of the line to the end of the points")
         near = far - direction
+        if abs(x[far] - x[near]) > resolution:
+            raise MeasureError(f"the end near x = {x[far]:.6g} lies between points {abs(x[far] - x[near]):.4g} apart, "
+                               f"more than {resolution:.4g}")
         edge = math.copysign(tolerance, error[far])
         fraction = (edge - error[near]) / (error[far] - error[near])
         crossing = x[near] + fraction * (x[far] - x[near])

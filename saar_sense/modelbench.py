@@ -14,7 +14,8 @@ import numpy as np
 
 from . import figures
 from .measure import MeasureError, f3db, period_mean
-from .modelfit import chopping_efficiency, fit_open_loop, noise_fit, output_resistance, slope, switched_resistance
+from .modelfit import (chopping_efficiency, fit_open_loop, noise_fit, output_resistance, slope, strip_capacitance,
+                       switched_resistance)
 from .waveform import WaveformError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,6 +40,7 @@ LOAD_RESISTANCE = 20e3
 LOAD_CAPACITANCE = 20e-12
 NETWORK_RESISTANCE = 204e3
 ROUT_FREQUENCY = 1e6
+NETWORK_FREQUENCY = 100e3
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 ERROR = re.compile(r"(?m)^\s*(Error|error:)|simulation interrupted|model issue|unknown parameter", re.I)
@@ -150,9 +152,10 @@ def switched_parameters(bench):
 
 
 def ratio_parameters(bench):
-    wanted = ["r1_ohm"] + [f"ratio_{code}" for code in CODES]
+    wanted = ["r1_ohm", "network_phase_100k"] + [f"ratio_{code}" for code in CODES]
     _, found = bench.run("gain_ratio", body(BLOCKS / "gain_ratio.sp"), wanted=wanted)
-    return {"r1": found["r1_ohm"], **{f"ratio_{code}": found[f"ratio_{code}"] for code in CODES}}
+    strips = strip_capacitance(found["network_phase_100k"], NETWORK_FREQUENCY, found["r1_ohm"], found["ratio_16"])
+    return {"r1": found["r1_ohm"], **{f"ratio_{code}": found[f"ratio_{code}"] for code in CODES}, "cr": strips}
 
 
 def static_parameters(bench):

@@ -130,6 +130,38 @@ def switched_resistance(chopping, gate):
     return 1 / (2 * _positive("chopping frequency", chopping) * _positive("gate capacitance", gate))
 
 
+def network_phase(frequency, r1, ratio, per_ohm):
+    """Phase of the gain network around an ideal amplifier, each resistor a tee with per_ohm of capacitance at its middle."""
+    omega = 2 * math.pi * frequency
+    r2 = ratio * r1
+    return math.atan(omega * per_ohm * r2 * r2 / 4) - math.atan(omega * per_ohm * r1 * r1 / 4)
+
+
+def strip_capacitance(phase, frequency, r1, ratio):
+    """Capacitance per ohm of the strips that gives the network's measured phase lead at one frequency.
+
+    The phase rises with the capacitance up to a largest lead and falls after
+    it, so the root is searched on the rising side only.
+    """
+    frequency = _positive("frequency", frequency)
+    r1 = _positive("r1", r1)
+    ratio = _positive("ratio", ratio)
+    phase = _positive("phase", phase)
+    if ratio <= 1:
+        raise MeasureError(f"ratio {ratio} gives no phase lead")
+    top = 4 / (2 * math.pi * frequency * r1 * r1 * ratio)
+    if phase >= network_phase(frequency, r1, ratio, top):
+        raise MeasureError(f"phase {phase:.4g} rad lies beyond the largest lead of the network")
+    low, high = 0.0, top
+    for _ in range(100):
+        middle = (low + high) / 2
+        if network_phase(frequency, r1, ratio, middle) < phase:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def noise_fit(frequencies, density):
     """White density and 1/f corner from a noise sweep, S = en^2 (1 + fc / f) fitted to S in least squares."""
     frequencies = _array("frequencies", frequencies)

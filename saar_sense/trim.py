@@ -91,6 +91,14 @@ def nearest_code(gains):
     return min(gains, key=lambda code: (abs(gains[code] - TARGET_GAIN), code))
 
 
+def candidates(middle_gain):
+    """Codes read after the middle one: the predicted code and its neighbours within 0 to 31, in rising order."""
+    correction = TARGET_GAIN / middle_gain - 1
+    predicted = MIDDLE + round(correction / (STEP_PCT / 100))
+    predicted = min(max(predicted, CODES[0]), CODES[-1])
+    return [code for code in (predicted - 1, predicted, predicted + 1) if code in CODES]
+
+
 def trim_code(read: Callable[[int], tuple[Reading, Reading]], noise=DEFAULT_NOISE):
     """Production gain trim at 27 C and 1.8 V.
 
@@ -121,14 +129,10 @@ def trim_code(read: Callable[[int], tuple[Reading, Reading]], noise=DEFAULT_NOIS
             readings[code] = (v5_repeats, v25_repeats)
         return gains[code]
 
-    correction = TARGET_GAIN / measure(MIDDLE) - 1
-    predicted = MIDDLE + round(correction / (STEP_PCT / 100))
-    predicted = min(max(predicted, CODES[0]), CODES[-1])
-
-    candidates = [code for code in (predicted - 1, predicted, predicted + 1) if code in CODES]
-    for code in candidates:
+    neighbours = candidates(measure(MIDDLE))
+    for code in neighbours:
         measure(code)
-    best = nearest_code({code: gains[code] for code in candidates})
+    best = nearest_code({code: gains[code] for code in neighbours})
     residual = _error_pct(gains[best])
     if not abs(residual) <= TRIMMED_ERROR_PCT:
         raise TrimError(

@@ -145,3 +145,24 @@ def test_chopping_efficiency_refuses_an_inverted_chopped_path():
 def test_chopping_efficiency_refuses_bad_readings(chopped, static, step):
     with pytest.raises(MeasureError):
         modelfit.chopping_efficiency(chopped, static, step)
+
+
+@pytest.mark.parametrize("per_ohm", [1e-17, 4e-17])
+def test_strip_capacitance_returns_the_capacitance_that_gave_the_phase(per_ohm):
+    phase = modelfit.network_phase(100e3, 10e3, 20.0, per_ohm)
+
+    assert modelfit.strip_capacitance(phase, 100e3, 10e3, 20.0) == pytest.approx(per_ohm, rel=1e-9)
+
+
+def test_strip_capacitance_of_a_known_lead():
+    # 0.1 rad at 100 kHz over 200 kohm and 10 kohm, close to 4 tan(0.1) / (2 pi 1e5 (200e3^2 - 10e3^2)) = 1.6e-17 F per ohm
+    per_ohm = modelfit.strip_capacitance(0.1, 100e3, 10e3, 20.0)
+    omega = 2 * math.pi * 100e3
+    assert math.atan(omega * per_ohm * 200e3 ** 2 / 4) - math.atan(omega * per_ohm * 10e3 ** 2 / 4) == pytest.approx(0.1, rel=1e-9)
+    assert 1.59e-17 < per_ohm < 1.62e-17
+
+
+@pytest.mark.parametrize("phase", [0.0, -0.05, 1.6, float("nan")])
+def test_strip_capacitance_refuses_a_phase_it_cannot_give(phase):
+    with pytest.raises(MeasureError):
+        modelfit.strip_capacitance(phase, 100e3, 10e3, 20.0)

@@ -12,7 +12,7 @@ vg3 g3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vg4 g4 0 {vdd*floor(code/16)}
 
 * inputs about the common mode, ammeter on the input resistor of leg a
-vdiff diff 0 0
+vdiff diff 0 0 ac 1
 esense_p sense_p 0 value={vcm} + v(diff)/2
 esense_n sense_n_source 0 value={vcm} - v(diff)/2
 vam_n sense_n_source sense_n 0
@@ -32,5 +32,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let ratio = (v(out)[1] - v(out)[0])/0.05
   echo "ratio_$code = $&ratio"
 end
+
+* phase of the network at the middle code, from the strips' capacitance
+alterparam code = 16
+reset
+ac lin 1 100k 100k
+let network_phase = cph(v(out)/v(diff))
+echo "network_phase_100k = $&network_phase"
 .endc
 .end
