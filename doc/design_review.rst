@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who saw only the requirements and the plan. Each row is a failing case
 that they worked by hand, with the fix taken into the plan and the test or run
 that covers it. A second reading of the plan added rows S1 and S2, and a review
-of the drawn core and the trim state machine added rows L1 to L5. No limit was
-eased.
+of the drawn core and the trim state machine added rows L1 to L5, and a review
+of the settling repair, the drawn levels above aux_path and the CI budget
+added rows M1 to M5. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +236,63 @@ eased.
        that are not read yet are read.
      - the trim_fsm bench against trim_code on the same readings, which also
        fails on a code read twice
+   * - M1
+     - The open-loop estimate of the tail, (1 - eta f_x / f_n), predicts 1.1 %
+       of gain lost 16 us after a step at ff_1v62_105 and 0.37 % at
+       ss_1v62_105, where 3.4 % and 1.5 to 1.8 % are measured. In closed loop
+       the tail is about delta f_n f_c / (f_c - f_n)^2 of the step, so it grows
+       as f_c nears f_n, and matching gm4 to gm5 alone leaves about 6 % at
+       ss_1v62_105, because eta spans 0.71 to 0.78.
+     - costs a row
+     - The main path keeps its gain at ff_1v62_105 (output PMOS at L = 1 um),
+       and CM1 and CM2 are a third of their first values, so the loop crosses
+       over three times higher above an unchanged doublet (Design notes, Slow
+       tail at 1.62 V).
+     - the settling row at all five corners and both common modes
+   * - M2
+     - The corner where the doublet collapses (ff, 1.62 V, 105 C, with f_x / f_n
+       of 1.09 against 1.27 to 1.37 elsewhere) was missing from the corner
+       table, so a settling row over the four corners of the specification
+       would pass a design that needs about 45 us there.
+     - costs a row
+     - ff_1v62_105 is a corner of the channel configuration, where every row
+       without mismatch samples runs. The drawn levels above aux_path run
+       there too once they are drawn.
+     - settling, transfer, trim and bandwidth at ff_1v62_105. The opamp and
+       macro benches are not built yet and stand in signoff/pending.
+   * - M3
+     - A settling rule of 0.01 % of the step cannot be met after a code step,
+       which moves OUT by 0.2 to 1 mV, nor at the first level of a run, which
+       has no step. With windows of one period against a 6 us tail it accepts
+       0.12 % of the step left, four times the reading budget of the trim.
+     - costs two rows, or margin
+     - Two windows of 20 chopping periods (10 us) must agree within 20 uV at
+       OUT after a first wait of three tail time constants, and a level that
+       has not settled when its deck ends fails its row.
+     - tests of the settled-window measurement, among them a slow drift and a
+       waveform that never settles, which must both fail; transfer and trim
+       at every corner
+   * - M4
+     - The extraction is of capacitance only, so the wiring resistance of the
+       gain network is unseen. 1 ohm between the legs is 4.3 uV of offset at
+       0 V, and 4 ohm of unequal strap uses the offset margin. The gain of the
+       drawn macro was also defined both as a static transfer, which returns
+       the schematic's gain for any layout that passes LVS, and as a chopped
+       transient.
+     - costs the offset margin, and a row that cannot fail
+     - Both legs' wiring is drawn as mirror images and read once by a
+       resistance extraction of gain_network, within 0.5 ohm of each other.
+       macro_transfer is defined once, chopped, with levels read once settled.
+     - not built yet: gain_network and the macro are not drawn, and both
+       stand in signoff/pending
+   * - M5
+     - 70 core-minutes for chop is 17.5 s a run against 28 s measured before
+       more is drawn, the settling, opamp and macro benches and the DRC, LVS
+       and extraction of new cells were left out, and settled readings
+       lengthen the trim. The 30 samples are locked, so chop keeps its 240
+       runs, and a total of 120 core-minutes cannot hold.
+     - blocks CI on 2 cores
+     - A budget of 150 core-minutes with every job listed, chop at 21 s a run
+       from a shorter deck, range by a coarse sweep and a bisection, and the
+       measured figure of every job in the README.
+     - the tally of the clean-clone CI run in the README

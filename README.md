@@ -177,20 +177,23 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 
 | bench | analysis | figures |
 |---|---|---|
-| chop | transient, chopping on, zero input: a quiet window, then a 20 mV square wave on VDD in phase with the clock edge, then a quarter period later | offset_uv, ripple_mvpp |
-| transfer | transient, chopping on, 0, -25 and +25 mV | gain |
-| trim | command bench `saar_sense.trimbench`: trim_code at 27 C, 1.8 V and 0 V common mode, then readings at the corner with the code found | residual_pct, error_pct |
+| chop | transient, chopping on, zero input, 62 us: a quiet window to 30 us, then a 20 mV square wave on VDD in phase with the clock edge for 16 us, then a quarter period later for 16 us, each read over its last 4 us | offset_uv, ripple_mvpp |
+| transfer | transient, chopping on, 0, -25 and +25 mV, each level read once settled (below) | gain |
+| trim | command bench `saar_sense.trimbench`: trim_code at 27 C, 1.8 V and 0 V common mode, then readings at the corner with the code found, each level read once settled (below) | residual_pct, error_pct |
 | psrr | transient, 20 mV 20 kHz sine on VDD, fitted over two periods | psrr_db |
-| bandwidth | transient, eight 0.5 mV tones from 10 to 200 kHz fitted against the input | f3db_khz |
-| range | dc sweep at 1.62 V, choppers static, error from the line through the middle reaching 1 mV | low_v, high_v |
+| bandwidth | transient, eight 0.5 mV tones from 10 to 600 kHz, fitted together with every harmonic of the window up to 1.3 MHz against the input | f3db_khz |
+| range | dc at 1.62 V, choppers static: a sweep in 5 mV steps, then a bisection to 20 uV at each end, where the error from the line through the middle reaches 1 mV | low_v, high_v |
 | supply | transient, mean current into VDD over whole periods | idd_ua |
 | stability | ac, choppers static, Tian probes in the channel loop and in both common-mode loops | three phase margins |
-| startup | transient, VDD ramp over 10 us, clock from the end of the ramp | settle_us |
+| startup | transient, VDD ramp over 10 us, clock from the end of the ramp; the final level from two windows of 20 periods that agree within 0.1 mV | settle_us |
+| settling | transient, chopping on, the input stepped from -25 to +25 mV at 10 us and back at 70 us, middle code; final levels from two windows of 20 periods that agree within 0.1 mV | settle_us (own row settling), the worse of the two steps |
 | noise | .noise, choppers static | en_1k_nv |
 | swing | dc, 1 mA sourced and sunk with the input overdriven | high_mv, low_mv |
 | forced_offset | transient, chopping on, quiet supply, zero input, with 15 mV either way in series with one gate of the main input pair | offset_uv (own row correction_range) |
 | model | command bench `saar_sense.modelbench`: block benches in `benches/model/` fit the Verilog-A model, then the bandwidth deck runs on the transistors and the model runs in the same surroundings | bw_error_pct, and the fitted parameters (Design notes, Behavioural model) |
 | aux_path (signoff/aux_path.toml) | ac on the drawn path alone, fed from 9.5 kohm at the amplifier common mode, loaded by correction_stage and the nested Miller capacitor and its twin, choppers static, Tian probes in both common-mode loops | aux_cmfb_pm_deg, integrator_cmfb_pm_deg |
+
+A level that follows a step of input or code, and the first level of a run, is read only once two successive windows of 20 chopping periods (10 us) agree within 20 uV at OUT (1 uV at the input), searched period by period from 20 us after the step, three times the longest tail time constant that the settling bench showed (6.5 us at ss_1v62_105), and a level that has not settled when its deck ends fails its row instead of printing a figure (`measure.first_settled_mean`). transfer and trim follow this, trim at its production step (27 C, 1.8 V) and at its corner step alike, and each prints the time at which every level settled. The range bench sweeps the input in 5 mV steps and then halves a bracket of 5 mV eight times at each end, which leaves each end within 20 uV of input, in about 10 s a run in place of the sweep of 441 points. The other transients simulate only as far as their last window, save only the nodes that their figures read, and take steps of at most 20 ns.
 
 The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults each make the transfer_typical row fail: `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input, and `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
