@@ -88,6 +88,16 @@ def test_forced_offset_refuses_a_run_that_ends_inside_its_windows():
         figures.forced_offset(forced_data(9.5e-6, 0.26, end=23.5e-6))
 
 
+def main_output(bench, data, folder, monkeypatch, capsys):
+    # what the post command prints for the waveform data, written as the deck writes it
+    columns = list(data)
+    np.savetxt(folder / f"{bench}.dat", np.column_stack([data[name] for name in columns]),
+               header=" ".join(columns), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    figures.main([bench])
+    return capsys.readouterr().out
+
+
 def transfer_data(gain, tau=1.5e-6, shift=0.0):
     # each level an exponential step from the last, with a chopping square of 0.2 mV
     time = np.round(np.arange(0, figures.LEVELS["high"][1] + 5e-9, 10e-9), 12)
@@ -119,22 +129,6 @@ def test_transfer_reads_each_level_where_it_settles():
     assert result["low_settled_us"] == pytest.approx(31.5)
     assert result["high_settled_us"] == pytest.approx(34.0)
     assert result["gain"] == pytest.approx(20.0, abs=1e-4)
-
-
-def test_transfer_refuses_a_level_that_has_not_settled(tmp_path, monkeypatch, capsys):
-    data = transfer_data(20.0, tau=8e-6)
-    with pytest.raises(NotSettled):
-        figures.transfer(data)
-
-    columns = ["time", "v(out)", "v(sense_p)", "v(sense_n)"]
-    np.savetxt(tmp_path / "transfer.dat", np.column_stack([data[name] for name in columns]),
-               header=" ".join(columns), comments="")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    figures.main(["transfer"])
-
-    printed = capsys.readouterr().out
-    assert "not settled" in printed
-    assert "gain" not in printed
 
 
 def test_transfer_refuses_levels_off_the_timeline():
@@ -175,18 +169,18 @@ def test_settling_reads_a_slow_tail_late():
     assert 27.0 < result["settle_us"] < 28.0
 
 
-def test_settling_refuses_a_run_that_never_settles(tmp_path, monkeypatch, capsys):
-    data = settling_data(1e-6, 30e-6)
+@pytest.mark.parametrize("bench, make, figure", [
+    ("transfer", lambda: transfer_data(20.0, tau=8e-6), "gain"),
+    ("settling", lambda: settling_data(1e-6, 30e-6), "settle_us"),
+])
+def test_a_run_that_never_settles_prints_no_figure(bench, make, figure, tmp_path, monkeypatch, capsys):
+    data = make()
     with pytest.raises(NotSettled):
-        figures.settling(data)
+        figures.BENCHES[bench](data)
 
-    np.savetxt(tmp_path / "settling.dat", np.column_stack([data["time"], data["v(out)"]]), header="time v(out)", comments="")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    figures.main(["settling"])
-
-    printed = capsys.readouterr().out
+    printed = main_output(bench, data, tmp_path, monkeypatch, capsys)
     assert "not settled" in printed
-    assert "settle_us" not in printed
+    assert figure not in printed
 
 
 def test_settling_refuses_a_run_cut_short():
