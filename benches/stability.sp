@@ -40,6 +40,7 @@ rload out 0 20k
 cload out 0 20p
 
 * each loop by the method of Tian: a voltage and then a current injection at the break
+* a margin is printed only for a loop whose phase at 10 hz is that of negative feedback
 .control
 set num_threads=1
 
@@ -56,8 +57,13 @@ let loop_deg = 180/pi*cph(loop)
 meas ac main_crossover when loop_db=0
 meas ac main_phase find loop_deg when loop_db=0
 meas ac main_dc_db find loop_db at=10
+meas ac main_dc_deg find loop_deg at=10
 let phase_margin = main_phase + 180
-echo "phase_margin_deg = $&phase_margin"
+if main_dc_deg gt 0 or main_dc_deg le -180
+  echo "main loop: phase at 10 Hz outside -180 to 0 degrees, so the loop is not negative feedback and has no phase margin"
+else
+  echo "phase_margin_deg = $&phase_margin"
+end
 alter it_main acmag=0
 
 alter vt_aux acmag=1
@@ -73,8 +79,13 @@ let loop_deg = 180/pi*cph(loop)
 meas ac aux_crossover when loop_db=0
 meas ac aux_phase find loop_deg when loop_db=0
 meas ac aux_dc_db find loop_db at=10
+meas ac aux_dc_deg find loop_deg at=10
 let aux_margin = aux_phase + 180
-echo "aux_cmfb_pm_deg = $&aux_margin"
+if aux_dc_deg gt 0 or aux_dc_deg le -180
+  echo "aux loop: phase at 10 Hz outside -180 to 0 degrees, so the loop is not negative feedback and has no phase margin"
+else
+  echo "aux_cmfb_pm_deg = $&aux_margin"
+end
 alter it_aux acmag=0
 
 alter vt_int acmag=1
@@ -90,7 +101,12 @@ let loop_deg = 180/pi*cph(loop)
 meas ac int_crossover when loop_db=0
 meas ac int_phase find loop_deg when loop_db=0
 meas ac int_dc_db find loop_db at=10
+meas ac int_dc_deg find loop_deg at=10
 let int_margin = int_phase + 180
-echo "integrator_cmfb_pm_deg = $&int_margin"
+if int_dc_deg gt 0 or int_dc_deg le -180
+  echo "int loop: phase at 10 Hz outside -180 to 0 degrees, so the loop is not negative feedback and has no phase margin"
+else
+  echo "integrator_cmfb_pm_deg = $&int_margin"
+end
 .endc
 .end

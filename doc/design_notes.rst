@@ -83,6 +83,26 @@ signoff/saar_sense.toml chop --corner ss_1v62_105 --samples 30` on the
 uncommitted circuit of this entry over commit 04de7cd), against -79.0 uV
 before.
 
+Planted nested Miller fault and a margin of 419 degrees
+-------------------------------------------------------
+
+With CM1 and CM2 at a third of their first values (Slow tail at 1.62 V), the
+planted fault that puts CM2 on the wrong integrator input no longer moved the
+gain: the fault run of CI at commit 5191307 read levels of 0.3995 and 1.4003 V
+at tt_1v80_27, a gain of 20.02, so transfer_typical passed and the fault check
+failed. The slip still closes the chopper path with the wrong sign. The loop
+gain of the channel, choppers static, then starts at +90 degrees at 10 Hz
+instead of -90, which is the open loop of an amplifier with a pole in the right
+half plane, and the stability bench added 180 degrees to the phase at the
+crossover and printed a margin of 419 degrees, which met the row (scratch
+runs of the stability bench at tt_1v80_27 on a patched copy at commit
+5191307). The bench now prints a margin only for a loop whose phase at 10 Hz
+lies between -180 and 0 degrees, and otherwise says why it prints none, so
+the row fails. The same patch is now also planted as
+nested_miller_swapped_loop, which loop_phase_margin catches, and the first
+fault stays as a listed miss in signoff/pending. No part of the design was
+changed for it.
+
 Start-up time read 10 us short
 ------------------------------
 

@@ -39,6 +39,7 @@ TITLES = {
     "aux_cmfb_phase_margin": "aux_ota common-mode loop phase margin",
     "integrator_cmfb_phase_margin": "ripple_integrator common-mode loop phase margin",
     "startup": "start-up settling to 1 mV",
+    "settling": "settling of a 1 V output step to 0.1 %",
     "model_bandwidth": "model bandwidth against the transistors",
     "trim_fsm_bench": "trim state machine bench, failed checks",
     "trim_fsm_reset": "trim state machine, outputs unknown after reset",
@@ -603,12 +604,13 @@ The gain is trimmed once at 27 C and 1.8 V by the production procedure, and the 
 
 ## Characteristic curves
 
-{figure("range", "Output against differential input at 1.62 V and 0 V common mode, dc sweep with the choppers static", channel)}
+{figure("range", "Output against differential input at 1.62 V and 0 V common mode, dc points of a coarse sweep and a bisection at each end, choppers static", channel)}
 {figure("offset", "Offset of each mismatch sample, chopping on, supply disturbed, at each corner and common mode", channel)}
 {figure("closed_loop", "Closed-loop gain against frequency, behavioural model and transistors", "model and " + channel)}
 {figure("psrr", "Input-referred rejection of a 20 mV 20 kHz tone on VDD at each corner", channel)}
 {figure("ripple", "Output ripple of the worst sample over the quiet window", channel)}
 {figure("startup", "Output after a 10 us VDD ramp at each corner, clock from the end of the ramp", channel)}
+{figure("settling", "Output after the input steps from -25 to +25 mV at 10 us and back at 70 us, 0 V common mode, at each corner", channel)}
 ## Drawn auxiliary path
 
 Both choppers, aux_ota and ripple_integrator are drawn as one cell, aux_path, whose extraction stands for the four schematics in every channel bench.

@@ -3,6 +3,7 @@
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -75,7 +76,9 @@ def channel(run, corners, rows, offsets, out, label):
         folder = bench_folder(run, "range", corners, corner, vcm="0.0")
         data = waveform(folder / "range.dat")
         differential = (column(data, "v(sense_p)") - column(data, "v(sense_n)")) * 1e3
-        ax.plot(differential, column(data, "v(out)"), color=colour, linewidth=1, label=corner)
+        # the coarse sweep and the bisection points of each end, in the order of the input
+        order = np.argsort(differential)
+        ax.plot(differential[order], column(data, "v(out)")[order], color=colour, linewidth=1, label=corner)
     range_low, range_high = row_of(rows, "range_low"), row_of(rows, "range_high")
     for limit in (range_low.high, range_high.low):
         ax.axhline(limit, color="0.3", linestyle="--", linewidth=0.8)
@@ -142,6 +145,16 @@ def channel(run, corners, rows, offsets, out, label):
     ax.axvline(figures.RAMP_END * 1e6, color="0.3", linestyle="--", linewidth=0.8)
     ax.legend(fontsize=7)
     made["startup"] = save(fig, out / "datasheet_startup.png", label)
+
+    # settling after the input steps, 0 V common mode
+    fig, ax = axes("time (us)", "OUT (V)")
+    for colour, corner in zip(COLOURS, corners):
+        data = waveform(bench_folder(run, "settling", corners, corner, vcm="0.0") / "settling.dat")
+        ax.plot(column(data, "time") * 1e6, column(data, "v(out)"), color=colour, linewidth=1, label=corner)
+    for step in figures.STEPS[:2]:
+        ax.axvline(step * 1e6, color="0.3", linestyle="--", linewidth=0.8)
+    ax.legend(fontsize=7)
+    made["settling"] = save(fig, out / "datasheet_settling.png", label)
     return made
 
 
