@@ -81,7 +81,9 @@ runs). The factor of 3 was kept. With it the 30-sample chop run at ss_1v62_105
 reads -76.9 uV of offset and 0.118 mV of ripple (`signoff sim
 signoff/saar_sense.toml chop --corner ss_1v62_105 --samples 30` on the
 uncommitted circuit of this entry over commit 04de7cd), against -79.0 uV
-before.
+before. In CI at commit bdd0896 the settling row reads 7.4 to 20.96 us over
+the five corners and both common modes, the gain at the middle code 20.019 to
+20.021 at every corner, and the gain error at the corner at most 0.087 %.
 
 Planted nested Miller fault and a margin of 419 degrees
 -------------------------------------------------------
@@ -370,7 +372,9 @@ model/saar_sense.va is an averaged Verilog-A description of the channel with
 the pins of the macro, compiled by `make model` with OpenVAF into
 build/saar_sense.osdi. It has no clock. The gain network is R1 in each input
 leg and R2 = ratio R1 in each feedback leg, with one ratio a code, and the code
-is read from G0 to G4 against half the supply. R_sc lies between the amplifier
+is read from G0 to G4 against half the supply. Each of the four resistors is
+a tee whose middle carries the strips' capacitance to VSS, cr R, with cr in
+farad per ohm. R_sc lies between the amplifier
 inputs, and each input has its own capacitance to VSS. The amplifier is::
 
     A(s) = a0 (1 + k / (1 + s / 2 pi fn)) / ((1 + s / 2 pi fp1) (1 + s / 2 pi fp2))
@@ -403,6 +407,9 @@ model/parameters_tt_1v80_27.txt.
    * - r1, ratio_0 to ratio_31
      - R1 of leg a from its current, ratio as the gain at every code
      - gain_ratio: dc, the gain network around an ideal amplifier
+   * - cr
+     - the phase of the gain network around an ideal amplifier at 100 kHz
+     - gain_ratio: ac at 100 kHz
    * - a0, fp1, fn, fx, fp2
      - least squares on the complex logarithm of A, from 1 mHz to where the gain falls below 0.5
      - open_loop: ac, the opamp alone with static choppers, the load and the network, a servo below 1 nHz
@@ -524,7 +531,7 @@ gives each of its four resistors a tee with the strips' capacitance per ohm
 (cr) at its middle, fitted from the phase of the gain network around an ideal
 amplifier at 100 kHz. cr reads 7.0e-18 F per ohm at tt_1v80_27, and the
 model's bandwidth lies 5.3 to 5.9 % below the transistors at those three
-corners.
+corners, and 5.0 to 8.5 % over the five corners in CI at commit bdd0896.
 
 Model noise raised by R_sc
 --------------------------

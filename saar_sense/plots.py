@@ -75,10 +75,10 @@ def channel(run, corners, rows, offsets, out, label):
     for colour, corner in zip(COLOURS, corners):
         folder = bench_folder(run, "range", corners, corner, vcm="0.0")
         data = waveform(folder / "range.dat")
-        differential = (column(data, "v(sense_p)") - column(data, "v(sense_n)")) * 1e3
+        differential = (column(data, "sense_p") - column(data, "sense_n")) * 1e3
         # the coarse sweep and the bisection points of each end, in the order of the input
         order = np.argsort(differential)
-        ax.plot(differential[order], column(data, "v(out)")[order], color=colour, linewidth=1, label=corner)
+        ax.plot(differential[order], column(data, "out")[order], color=colour, linewidth=1, label=corner)
     range_low, range_high = row_of(rows, "range_low"), row_of(rows, "range_high")
     for limit in (range_low.high, range_high.low):
         ax.axhline(limit, color="0.3", linestyle="--", linewidth=0.8)

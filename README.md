@@ -51,32 +51,33 @@ Each block is one SPICE subcircuit in `spice/`, kept by hand. The repeated unit 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/saar_sense.toml` at commit 63e6678 (2026-12-24, this machine, 8 cores), read from its `spec/table.md`. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". The model bandwidth row and the gain error at the corner come from CI at commit 5586de8 (`bash .ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/saar_sense.toml` ended SIGNOFF PASS with every other channel figure equal to those of 63e6678. Its trim bench reads the corner step at the corner's supply, which raised the gain error at ss_1v62_105, 0.3 V, from 0.310 % to 0.444 % (Design notes, Corner readings of the trim bench at 1.8 V). Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
+Every figure below comes from CI at commit bdd0896 (`bash .ci/run` on a clean clone beside the shared documents, with an empty HOME, 2026-12-24, this machine, 8 cores), read from the `spec/table.md` of its `signoff run signoff/saar_sense.toml`. That run ended SIGNOFF OPEN: every row was met, and its one open item is the planted fault nested_miller_swapped, which no longer moves the gain and stands in signoff/pending as a listed miss (Design notes, Planted nested Miller fault and a margin of 419 degrees); the same patch planted as nested_miller_swapped_loop was caught. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". Transfer and trim read each level once it has settled (under Verification), so the gain at the corners no longer carries the slow tail that CI at commit 5586de8 read as 19.659 at ff_1v62_105 and as a gain error of 0.444 % at ss_1v62_105 (Design notes, Slow tail at 1.62 V). Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| offset, mean and three sigma (uV) | -100 to 100 | -79.0 (range -79.0 to 57.3) | ss_1v62_105, 0 V | met, aux_path extracted |
-| gain error after trim (%) | 0.3 | 0.091 | tt_1v80_27, 0.3 V | met, aux_path extracted |
-| gain error at the corner (%) | 0.5 | 0.444 | ss_1v62_105, 0.3 V | met, aux_path extracted, CI at 5586de8 |
-| ripple, worst sample (mV pp) | 2 | 0.139 | ff_1v98_0, 0.3 V | met, aux_path extracted |
-| supply rejection at 20 kHz (dB) | 40 | 46.4 | ss_1v62_105, 0.3 V | met, aux_path extracted |
-| closed-loop bandwidth (kHz) | 50 | 58.9 | ss_1v62_105, 0.3 V | met, aux_path extracted |
-| linear range low end at 1.62 V (V) | 0.4 | 0.0034 | ff_1v62_105, 0 V | met, aux_path extracted |
-| linear range high end at 1.62 V (V) | 1.4 | 1.606 | ss_1v62_105, 0 V | met, aux_path extracted |
-| supply current, tt_1v80_27 (uA) | 350 | 167.6 | tt_1v80_27 | met, aux_path extracted |
-| gain at the middle code, typical (V/V) | 19.4 to 20.6 | 20.025 | tt_1v80_27, 0.3 V | met, aux_path extracted |
-| gain at the middle code, every corner (V/V) | 19.4 to 20.6 | 19.659 (range 19.659 to 20.025) | ff_1v62_105, 0 V | met, aux_path extracted |
-| channel loop phase margin (deg) | 45 | 78.4 | ss_1v62_105, 0.3 V | met, aux_path extracted |
-| aux_ota common-mode loop phase margin (deg) | 45 | 107.8 | ss_1v62_0, 0 V | met, aux_path extracted |
-| ripple_integrator common-mode loop phase margin (deg) | 45 | 116.6 | ff_1v98_0, 0 V | met, aux_path extracted |
-| start-up settling to 1 mV (us) | 200 | 32.8 | ff_1v62_105 | met, aux_path extracted |
-| correction range, offset with 15 mV forced either way into the main path (uV, own row) | -100 to 100 | -25.6 (range -25.6 to 19.5) | ff_1v62_105, 0 V | met, aux_path extracted |
-| model bandwidth against the transistors (%) | 15 | 8.17 | ss_1v62_105 | met, model against aux_path extracted, CI at 5586de8 |
-| noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 104.7 (range 74.8 to 104.7) | ff_1v62_105 | missed, aux_path extracted |
-| distance from VDD sourcing 1 mA (mV, stretch) | 200 | 158.6 | ss_1v62_105 | met, aux_path extracted |
-| distance from ground sinking 1 mA (mV, stretch) | 200 | 186.9 | ss_1v62_105 | met, aux_path extracted |
+| offset, mean and three sigma (uV) | -100 to 100 | -76.1 (range -76.1 to 53.4) | ss_1v62_105, 0 V | met, aux_path extracted |
+| gain error after trim (%) | 0.3 | 0.077 | ss_1v62_105, 0 V | met, aux_path extracted |
+| gain error at the corner (%) | 0.5 | 0.087 | ff_1v62_105, 0.3 V | met, aux_path extracted |
+| ripple, worst sample (mV pp) | 2 | 0.257 | ff_1v98_0, 0 V, sample 21 | met, aux_path extracted |
+| supply rejection at 20 kHz (dB) | 40 | 55.8 | ss_1v62_105, 0.3 V | met, aux_path extracted |
+| closed-loop bandwidth (kHz) | 50 | 229.2 | ss_1v62_105, 0.3 V | met, aux_path extracted |
+| linear range low end at 1.62 V (V) | 0.4 | 0.0004 | ff_1v62_105, 0.3 V | met, aux_path extracted |
+| linear range high end at 1.62 V (V) | 1.4 | 1.608 | ss_1v62_105, 0 V | met, aux_path extracted |
+| supply current, tt_1v80_27 (uA) | 350 | 167.5 | tt_1v80_27 | met, aux_path extracted |
+| gain at the middle code, typical (V/V) | 19.4 to 20.6 | 20.020 | tt_1v80_27, 0.3 V | met, aux_path extracted |
+| gain at the middle code, every corner (V/V) | 19.4 to 20.6 | 20.021 (range 20.019 to 20.021) | ff_1v62_105, 0.3 V | met, aux_path extracted |
+| channel loop phase margin (deg) | 45 | 73.0 | ss_1v62_0, 0 V | met, aux_path extracted |
+| aux_ota common-mode loop phase margin (deg) | 45 | 84.0 | ff_1v98_0, 0 V | met, aux_path extracted |
+| ripple_integrator common-mode loop phase margin (deg) | 45 | 119.2 | ff_1v98_0, 0 V | met, aux_path extracted |
+| start-up settling to 1 mV (us) | 200 | 33.3 | ff_1v62_105 | met, aux_path extracted |
+| settling of a 1 V output step to 0.1 % (us, own row) | 30 | 20.96 (range 7.42 to 20.96) | ff_1v62_105, 0 V | met, aux_path extracted |
+| correction range, offset with 15 mV forced either way into the main path (uV, own row) | -100 to 100 | -30.5 (range -30.5 to 15.0) | ff_1v62_105, 0 V | met, aux_path extracted |
+| model bandwidth against the transistors (%) | 15 | 8.52 (range 4.97 to 8.52) | ff_1v98_0 | met, model against aux_path extracted |
+| noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 104.7 (range 74.7 to 104.7) | ff_1v62_105 | missed, aux_path extracted |
+| distance from VDD sourcing 1 mA (mV, stretch) | 200 | 151.3 | ss_1v62_105 | met, aux_path extracted |
+| distance from ground sinking 1 mA (mV, stretch) | 200 | 182.3 | ss_1v62_105 | met, aux_path extracted |
 
-The rows of the drawn path alone come from `signoff run signoff/aux_path.toml` at commit 5fb2b87, whose layout is that of 63e6678, which ended SIGNOFF PASS: zero DRC errors in Magic and KLayout and an LVS match for all four cells, the planted layout fault caught, and the phase margins of the aux_ota and ripple_integrator common-mode loops at least 111.1 and 119.3 degrees over the four corners and both common modes.
+The rows of the drawn path alone come from `signoff run signoff/aux_path.toml` in the same CI run at commit bdd0896, whose layout is that of 63e6678, which ended SIGNOFF PASS: zero DRC errors in Magic and KLayout and an LVS match for all four cells, the planted layout fault caught, and the phase margins of the aux_ota and ripple_integrator common-mode loops at least 111.1 and 119.3 degrees over the four corners and both common modes.
 
 The noise row is a stretch row and gates nothing. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the chopped channel is an estimate from `.noise` with the choppers held static. Most of it is flicker noise of the NMOS folding sinks of aux_ota.
 
@@ -197,7 +198,31 @@ A level that follows a step of input or code, and the first level of a run, is r
 
 The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults each make the transfer_typical row fail: `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input, and `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
-One chop run at tt_1v80_27 takes 42 s on one core with the joined extraction of aux_path, 37 s on the schematic and 79 s on Magic's own extraction with one transistor a finger (`signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0` at commit b31008d, with `--schematic` for the second and a scratch configuration for the third, the three side by side on 8 cores, wall time of the command). The whole `signoff run signoff/saar_sense.toml` at commit 63e6678 took 46 min 7 s and 207 core-minutes on 8 cores that other simulations shared, of which the 240 chop runs are most. CI (`bash .ci/run` on a clean clone at commit 5586de8 beside the shared documents, with an empty HOME) took 37 min 29 s of wall time on 8 cores, and its core-minutes were not measured: 353 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF PASS, an empty pending list). CI aims at 30 minutes on 8 cores and goes 7.5 minutes beyond it. The channel configuration alone took 34.6 minutes: the 240 chop runs of the locked offset and ripple rows are most of it, and the trim_flow bench adds about 6.6 minutes of OpenROAD on two threads and the model bench about 80 s a corner. A 2-core machine needs well over 95 minutes, which was not timed.
+CI (`bash .ci/run` on a clean clone at commit bdd0896 beside the shared documents, with an empty HOME) took 18 min 17 s of wall time and 118.9 core-minutes of user plus system time (117 min 17 s and 1 min 36 s, as `time` reports them) on 8 cores, against a budget of 150 core-minutes (Architecture, Verification): 435 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN, the listed miss above). Shared evenly by 2 cores that would be about 60 minutes, which was not timed. The table gives each bench of the channel configuration in that run. A bench's wall time runs from the start of its first run to the end of its last, and its core-minutes are the sum of its runs' wall times, each ngspice run on one thread, both read from the times of the files in each run's folder under `build/signoff/saar_sense/spec`. The trim_flow bench runs OpenROAD on two threads, so its core time may be up to twice the figure given.
+
+| bench | runs | wall (min) | core-minutes | mean run (s) | budget (core-minutes) |
+|---|---|---|---|---|---|
+| chop | 240 | 7.3 | 57.2 | 14.3 | 85 |
+| trim | 10 | 3.1 | 15.9 | 95.2 | 15 |
+| transfer | 10 | 1.6 | 7.7 | 46.4 | |
+| settling | 10 | 1.2 | 5.7 | 34.5 | 6 |
+| trim_flow | 1 | 4.4 | 4.4 | 262.6 | |
+| psrr | 10 | 1.0 | 4.3 | 25.6 | |
+| bandwidth | 10 | 1.0 | 4.1 | 24.4 | |
+| model | 5 | 1.2 | 4.0 | 48.5 | |
+| forced_offset | 20 | 0.6 | 2.0 | 6.0 | |
+| startup | 5 | 0.4 | 1.7 | 20.5 | |
+| range | 10 | 0.4 | 1.6 | 9.4 | 3 |
+| trim_fsm | 1 | 1.3 | 1.3 | 78.2 | |
+| stability | 10 | 0.2 | 0.3 | 2.0 | |
+| supply | 1 | 0.1 | 0.1 | 7.0 | |
+| swing | 5 | 0.1 | 0.1 | 0.8 | |
+| noise | 5 | 0.1 | less than 0.1 | 0.6 | |
+| benches | 353 | 16.3 | 110.5 | | |
+| the rest: pytest, the private Python environment, `make layout`, the aux_path configuration (35 s of checks), the four planted faults of the channel (61 s), OpenVAF | | | 8.4 | | 9 |
+| total | | 18.3 | 118.9 | | 150 |
+
+The budget groups psrr, bandwidth, startup, transfer, forced_offset and supply at 25 core-minutes, which they hold with 19.9, and model, trim_fsm, trim_flow, stability, noise and swing at 12, which they hold with 10.1 if trim_flow's second thread is left out and miss by up to 2.5 with it. The trim bench is 0.9 core-minutes over its own budget of 15, since reading every level once settled lengthens its decks; the total holds. The wall time of the benches is that of the channel configuration's spec check (979 s), in which signoff runs the benches side by side.
 
 ## Documents
 
