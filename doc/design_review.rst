@@ -248,7 +248,8 @@ added rows M1 to M5. No limit was eased.
        and CM1 and CM2 are a third of their first values, so the loop crosses
        over three times higher above an unchanged doublet (Design notes, Slow
        tail at 1.62 V).
-     - the settling row at all five corners and both common modes
+     - the settling row at all five corners and both common modes, 7.4 to
+       20.96 us against 30 (CI at commit bdd0896)
    * - M2
      - The corner where the doublet collapses (ff, 1.62 V, 105 C, with f_x / f_n
        of 1.09 against 1.27 to 1.37 elsewhere) was missing from the corner
@@ -258,8 +259,9 @@ added rows M1 to M5. No limit was eased.
      - ff_1v62_105 is a corner of the channel configuration, where every row
        without mismatch samples runs. The drawn levels above aux_path run
        there too once they are drawn.
-     - settling, transfer, trim and bandwidth at ff_1v62_105. The opamp and
-       macro benches are not built yet and stand in signoff/pending.
+     - settling, transfer, trim and bandwidth at ff_1v62_105 (CI at commit
+       bdd0896). The opamp and macro benches are not built yet and stand in
+       signoff/pending.
    * - M3
      - A settling rule of 0.01 % of the step cannot be met after a code step,
        which moves OUT by 0.2 to 1 mV, nor at the first level of a run, which
@@ -270,8 +272,8 @@ added rows M1 to M5. No limit was eased.
        OUT after a first wait of three tail time constants, and a level that
        has not settled when its deck ends fails its row.
      - tests of the settled-window measurement, among them a slow drift and a
-       waveform that never settles, which must both fail; transfer and trim
-       at every corner
+       waveform that never settles, which must both fail (pytest in CI at
+       commit bdd0896); transfer and trim at every corner in the same run
    * - M4
      - The extraction is of capacitance only, so the wiring resistance of the
        gain network is unseen. 1 ohm between the legs is 4.3 uV of offset at
@@ -295,4 +297,5 @@ added rows M1 to M5. No limit was eased.
      - A budget of 150 core-minutes with every job listed, chop at 21 s a run
        from a shorter deck, range by a coarse sweep and a bisection, and the
        measured figure of every job in the README.
-     - the tally of the clean-clone CI run in the README
+     - the tally of the clean-clone CI run in the README: 118.9 core-minutes
+       (CI at commit bdd0896)
