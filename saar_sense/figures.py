@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, NotSettled, f3db, first_settled_mean, gain_at, interval_mean, linear_range, peak_to_peak,
-                      period_mean, settled_mean, tone_gains, settling_time, step_settling)
+from .measure import (MeasureError, NotSettled, f3db, first_settled_mean, gain_at, held_settling,
+                      linear_range, peak_to_peak, period_mean, settled_mean, step_settling, tone_gains)
 from .waveform import column, read_wrdata
 
 GAIN = 20.0
@@ -85,20 +85,30 @@ def forced_offset(data):
     return {"offset_uv": offset * 1e6, "integrator_split_v": split_mean}
 
 
+def settled_level(t, out, differential, step, end, nominal, label):
+    """Output of a level held from step to end, read once settled, and the input over the same window.
+
+    Returns (output, input, start of the window read, time from the step to
+    the first of the two windows that agree). NotSettled when the level has
+    not settled by end, MeasureError when the input is not nominal.
+    """
+    value, read = first_settled_mean(t, out, step + FIRST_WAIT, end, PERIOD, SETTLE_PERIODS, SETTLE_AGREEMENT)
+    applied = period_mean(t, differential, read, PERIOD, SETTLE_PERIODS)
+    if abs(applied - nominal) > INPUT_TOLERANCE:
+        raise MeasureError(f"{label} reads {applied * 1e3:.3f} mV at the input, not {nominal * 1e3:g} mV")
+    return value, applied, read, read - SETTLE_PERIODS * PERIOD - step
+
+
 def transfer(data):
     """Gain from the -25 mV and +25 mV levels, each read once it has settled."""
     t, out = column(data, "time"), column(data, "v(out)")
     differential = column(data, "v(sense_p)") - column(data, "v(sense_n)")
-    window = SETTLE_PERIODS * PERIOD
     level = {}
     settled = {}
     for name, (step, end, nominal) in LEVELS.items():
-        value, read = first_settled_mean(t, out, step + FIRST_WAIT, end, PERIOD, SETTLE_PERIODS, SETTLE_AGREEMENT)
-        applied = period_mean(t, differential, read, PERIOD, SETTLE_PERIODS)
-        if abs(applied - nominal) > INPUT_TOLERANCE:
-            raise MeasureError(f"{name} level reads {applied * 1e3:.3f} mV at the input, not {nominal * 1e3:g} mV")
+        value, applied, _, after = settled_level(t, out, differential, step, end, nominal, f"{name} level")
         level[name] = (value, applied)
-        settled[f"{name}_settled_us"] = (read - window - step) * 1e6
+        settled[f"{name}_settled_us"] = after * 1e6
     gain = (level["high"][0] - level["low"][0]) / (level["high"][1] - level["low"][1])
     return {"gain": gain, "out_zero_v": level["zero"][0], "out_low_v": level["low"][0], "out_high_v": level["high"][0],
             **settled}
@@ -153,9 +163,7 @@ def startup(data):
     t, out = column(data, "time"), column(data, "v(out)")
     window = FINAL_PERIODS * PERIOD
     final = settled_mean(t, out, t[-1] - 2 * window, PERIOD, FINAL_PERIODS, FINAL_AGREEMENT)
-    elapsed = settling_time(t, out, final, SETTLE_BAND, RAMP_END)
-    if RAMP_END + elapsed > t[-1] - window:
-        raise NotSettled(final, out[-1], SETTLE_BAND)
+    elapsed = held_settling(t, out, RAMP_END, t[-1], final, SETTLE_BAND, window)
     return {"settle_us": elapsed * 1e6, "final_v": final}
 
 

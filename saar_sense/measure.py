@@ -138,12 +138,7 @@ def tone_gains(t, x, y, frequencies, start, stop, highest):
     times, _ = _window(t, x, start, stop)
     start, stop = times[0], times[-1]
     span = stop - start
-    harmonics = []
-    for frequency in frequencies:
-        periods = _positive("frequency", frequency) * span
-        if round(periods) < 1 or abs(periods - round(periods)) > WHOLE_PERIOD_TOLERANCE:
-            raise MeasureError(f"window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
-        harmonics.append(round(periods))
+    harmonics = [_whole_periods(frequency, span) for frequency in frequencies]
     count = round(_positive("highest", highest) * span)
     if count < max(harmonics):
         raise MeasureError(f"highest harmonic {count} lies below the highest tone's {max(harmonics)}")
@@ -241,13 +236,22 @@ def step_settling(t, y, step, stop, fraction, period, count, agreement, before):
     band = _positive("fraction", fraction) * abs(final - _real("before", before))
     if band == 0:
         raise MeasureError("the step is zero")
+    return held_settling(t, y, step, stop, final, band, window), final
+
+
+def held_settling(t, y, start, stop, final, band, window):
+    """Time from start until y enters final +- band and stays there up to stop.
+
+    NotSettled is raised when y is still outside the band within the last
+    window before stop, the window over which final was read.
+    """
     t, y = _trace(t, y)
     held = t <= stop + EDGE_SLACK
-    elapsed = settling_time(t[held], y[held], final, band, step)
-    if step + elapsed > stop - window:
+    elapsed = settling_time(t[held], y[held], final, band, start)
+    if start + elapsed > stop - window:
         raise NotSettled(final, y[held][-1], band, f"still outside the band of {band:.4g} about {final:.9g} "
-                         f"at {(step + elapsed) * 1e6:.4g} us, in the last window before {stop * 1e6:.4g} us")
-    return elapsed, final
+                         f"at {(start + elapsed) * 1e6:.4g} us, in the last window before {stop * 1e6:.4g} us")
+    return elapsed
 
 
 def linear_range(x, y, tolerance, middle, resolution):
@@ -322,10 +326,7 @@ def _fundamental(t, y, frequency, start, stop):
     times, _ = _window(t, y, start, stop)
     start, stop = times[0], times[-1]
 
-    periods = (stop - start) * frequency
-    whole = round(periods)
-    if whole < 1 or abs(periods - whole) > WHOLE_PERIOD_TOLERANCE:
-        raise MeasureError(f"window holds {periods:.4f} periods, not a whole number")
+    whole = _whole_periods(frequency, stop - start)
 
     points = max(SAMPLES_PER_PERIOD * whole, len(times))
     grid = start + (stop - start) * np.arange(points) / points
@@ -337,6 +338,14 @@ def _fundamental(t, y, frequency, start, stop):
                              (grid - start) / (stop - start)))
     (offset, in_phase, quadrature, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return float(offset), complex(in_phase, quadrature)
+
+
+def _whole_periods(frequency, span):
+    periods = _positive("frequency", frequency) * span
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > WHOLE_PERIOD_TOLERANCE:
+        raise MeasureError(f"window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
+    return whole
 
 
 def _window(t, y, start, stop):

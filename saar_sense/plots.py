@@ -137,25 +137,22 @@ def channel(run, corners, rows, offsets, out, label):
     ax.set_title(f"{corner}, {float(settings['vcm']):g} V common mode, sample {sample}", fontsize=8)
     made["ripple"] = save(fig, out / "datasheet_ripple.png", label)
 
-    # start-up
-    fig, ax = axes("time (us)", "OUT (V)")
-    for colour, corner in zip(COLOURS, corners):
-        data = waveform(bench_folder(run, "startup", corners, corner) / "startup.dat")
-        ax.plot(column(data, "time") * 1e6, column(data, "v(out)"), color=colour, linewidth=1, label=corner)
-    ax.axvline(figures.RAMP_END * 1e6, color="0.3", linestyle="--", linewidth=0.8)
-    ax.legend(fontsize=7)
-    made["startup"] = save(fig, out / "datasheet_startup.png", label)
-
-    # settling after the input steps, 0 V common mode
-    fig, ax = axes("time (us)", "OUT (V)")
-    for colour, corner in zip(COLOURS, corners):
-        data = waveform(bench_folder(run, "settling", corners, corner, vcm="0.0") / "settling.dat")
-        ax.plot(column(data, "time") * 1e6, column(data, "v(out)"), color=colour, linewidth=1, label=corner)
-    for step in figures.STEPS[:2]:
-        ax.axvline(step * 1e6, color="0.3", linestyle="--", linewidth=0.8)
-    ax.legend(fontsize=7)
-    made["settling"] = save(fig, out / "datasheet_settling.png", label)
+    # start-up, and settling after the input steps at 0 V common mode
+    made["startup"] = output_traces(run, corners, "startup", [figures.RAMP_END], out, label)
+    made["settling"] = output_traces(run, corners, "settling", figures.STEPS[:2], out, label, vcm="0.0")
     return made
+
+
+def output_traces(run, corners, bench, marks, out, label, **settings):
+    """OUT against time at each corner from one bench, with a dashed line at each mark."""
+    fig, ax = axes("time (us)", "OUT (V)")
+    for colour, corner in zip(COLOURS, corners):
+        data = waveform(bench_folder(run, bench, corners, corner, **settings) / f"{bench}.dat")
+        ax.plot(column(data, "time") * 1e6, column(data, "v(out)"), color=colour, linewidth=1, label=corner)
+    for mark in marks:
+        ax.axvline(mark * 1e6, color="0.3", linestyle="--", linewidth=0.8)
+    ax.legend(fontsize=7)
+    return save(fig, out / f"datasheet_{bench}.png", label)
 
 
 def model(responses, corners, out, label):

@@ -11,8 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .figures import FIRST_WAIT, PERIOD, SETTLE_AGREEMENT, SETTLE_PERIODS
-from .measure import MeasureError, NotSettled, first_settled_mean, period_mean
+from .figures import FIRST_WAIT, PERIOD, SETTLE_PERIODS, settled_level
+from .measure import MeasureError, NotSettled, period_mean
 from .trim import HIGH_INPUT, LOW_INPUT, MIDDLE, TrimError, candidates, error_pct, gain_from, trim_code
 from .waveform import WaveformError, column, read_wrdata
 
@@ -33,7 +33,6 @@ PRODUCTION_STEP_LEVEL = FIRST_WAIT + 4 * WINDOW
 CORNER_STEP_LEVEL = FIRST_WAIT + 6 * WINDOW
 EDGE = 100e-9
 
-INPUT_TOLERANCE = 1e-3
 BIT_TOLERANCE = 0.1
 
 
@@ -83,20 +82,17 @@ def read_levels(data, levels, times, vdd):
     for (code, level_input), step, end in zip(levels, times, times[1:]):
         label = f"code {code} at {level_input * 1e3:g} mV"
         try:
-            value, read = first_settled_mean(t, out, step + FIRST_WAIT, end, PERIOD, SETTLE_PERIODS, SETTLE_AGREEMENT)
+            value, _, read, after = settled_level(t, out, differential, step, end, level_input, label)
         except NotSettled as error:
             raise MeasureError(f"{label} has not settled by {end * 1e6:.1f} us: {error}") from None
 
-        applied = period_mean(t, differential, read, PERIOD, SETTLE_PERIODS)
-        if abs(applied - level_input) > INPUT_TOLERANCE:
-            raise MeasureError(f"{label} reads {applied * 1e3:.3f} mV at the input")
         for bit, trace in enumerate(bits):
             level = period_mean(t, trace, read, PERIOD, SETTLE_PERIODS)
             if abs(level - vdd * ((code >> bit) & 1)) > BIT_TOLERANCE:
                 raise MeasureError(f"{label} reads {level:.3f} V on GAIN[{bit}]")
 
         found.setdefault(code, {})[level_input] = value
-        latest = max(latest, read - WINDOW - step)
+        latest = max(latest, after)
     readings = {code: ([pair[LOW_INPUT]], [pair[HIGH_INPUT]]) for code, pair in found.items()}
     return readings, latest
 
