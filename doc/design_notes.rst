@@ -111,7 +111,7 @@ Start-up time read 10 us short
 The start-up figure subtracted the end of the supply ramp from a settling
 time that the measurement already counts from the end of the ramp, so every
 start-up figure up to commit 409783a read 10 us short (32.8 us at ff_1v62_105
-was 42.8 us). A test of the figure on a known exponential found it. The
+in CI at commit 5586de8 was 42.8 us). A test of the figure on a known exponential found it. The
 figure is now counted once from the end of the ramp, and its final level must
 come from two windows of 20 periods that agree within 0.1 mV, with the output
 inside the 1 mV band before the last window starts, or the row fails.
@@ -529,9 +529,11 @@ carries its own capacitance to the body. Across R2 of 194 kohm that
 capacitance lifts the closed-loop gain within the new bandwidth. The model now
 gives each of its four resistors a tee with the strips' capacitance per ohm
 (cr) at its middle, fitted from the phase of the gain network around an ideal
-amplifier at 100 kHz. cr reads 7.0e-18 F per ohm at tt_1v80_27, and the
-model's bandwidth lies 5.3 to 5.9 % below the transistors at those three
-corners, and 5.0 to 8.5 % over the five corners in CI at commit bdd0896.
+amplifier at 100 kHz. cr reads 7.0e-18 F per ohm at tt_1v80_27 (make
+model-params at commit 0bd5ae4), and the model's bandwidth lies 5.3 to 5.9 %
+below the transistors at those three corners (scratch runs of the model bench
+on the circuit of commit 785836b), and 5.0 to 8.5 % over the five corners in
+CI at commit bdd0896.
 
 Model noise raised by R_sc
 --------------------------

@@ -123,7 +123,7 @@ The auxiliary path is drawn by one klayout.db script, `layout/draw.py`, run with
 
 The sizes and areas are those of the GDS, and the areas are the `area_um2` figures of `signoff run signoff/aux_path.toml` at commit 5fb2b87 and of CI at commit 15a9154. The input chopper sits 8 um from aux_ota and the output chopper 8 um from aux_ota and ripple_integrator, because at 4 um the extraction coupled the phase lines into the folding node of aux_ota and the nulling node of ripple_integrator (Design notes, Phase lines coupling into the folding and nulling nodes).
 
-Every channel bench simulates the extraction of aux_path in place of the four schematics. Magic extracts each finger as its own transistor, so `saar_sense/fingers.py` joins parallel fingers of one gate, body and length before the benches run, as netgen does in LVS. The joined netlist keeps every capacitance, and it nearly halves the time of a chopped run (79 s to 42 s, under Verification). A planted layout fault, `tests/faults/output_chopper_phases_swapped.patch`, takes the phase lines of the output chopper from the wrong tracks, and LVS of aux_path must fail on it.
+Every channel bench simulates the extraction of aux_path in place of the four schematics. Magic extracts each finger as its own transistor, so `saar_sense/fingers.py` joins parallel fingers of one gate, body and length before the benches run, as netgen does in LVS. The joined netlist keeps every capacitance, and it nearly halves the time of a chopped run (79 s to 42 s for one chop run at tt_1v80_27 at commit b31008d, `signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0` on the joined extraction and a scratch configuration on Magic's own, side by side on 8 cores). A planted layout fault, `tests/faults/output_chopper_phases_swapped.patch`, takes the phase lines of the output chopper from the wrong tracks, and LVS of aux_path must fail on it.
 
 ![drawn auxiliary path](doc/aux_path.png)
 
@@ -194,7 +194,7 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 | model | command bench `saar_sense.modelbench`: block benches in `benches/model/` fit the Verilog-A model, then the bandwidth deck runs on the transistors and the model runs in the same surroundings | bw_error_pct, and the fitted parameters (Design notes, Behavioural model) |
 | aux_path (signoff/aux_path.toml) | ac on the drawn path alone, fed from 9.5 kohm at the amplifier common mode, loaded by correction_stage and the nested Miller capacitor and its twin, choppers static, Tian probes in both common-mode loops | aux_cmfb_pm_deg, integrator_cmfb_pm_deg |
 
-A level that follows a step of input or code, and the first level of a run, is read only once two successive windows of 20 chopping periods (10 us) agree within 20 uV at OUT (1 uV at the input), searched period by period from 20 us after the step, three times the longest tail time constant that the settling bench showed (6.5 us at ss_1v62_105), and a level that has not settled when its deck ends fails its row instead of printing a figure (`measure.first_settled_mean`). transfer and trim follow this, trim at its production step (27 C, 1.8 V) and at its corner step alike, and each prints the time at which every level settled. The range bench sweeps the input in 5 mV steps and then halves a bracket of 5 mV eight times at each end, which leaves each end within 20 uV of input, in about 10 s a run in place of the sweep of 441 points. The other transients simulate only as far as their last window, save only the nodes that their figures read, and take steps of at most 20 ns.
+A level that follows a step of input or code, and the first level of a run, is read only once two successive windows of 20 chopping periods (10 us) agree within 20 uV at OUT (1 uV at the input), searched period by period from 20 us after the step, three times the longest tail time constant that the settling bench showed (6.5 us at ss_1v62_105, fitted to the tails of scratch runs of the settling bench on the circuit of commit 785836b), and a level that has not settled when its deck ends fails its row instead of printing a figure (`measure.first_settled_mean`). transfer and trim follow this, trim at its production step (27 C, 1.8 V) and at its corner step alike, and each prints the time at which every level settled. The range bench sweeps the input in 5 mV steps and then halves a bracket of 5 mV eight times at each end, which leaves each end within 20 uV of input, in 9.4 s a run on average in CI at commit bdd0896, in place of the sweep of 441 points. The other transients simulate only as far as their last window, save only the nodes that their figures read, and take steps of at most 20 ns.
 
 The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults each make the transfer_typical row fail: `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input, and `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
