@@ -1,6 +1,5 @@
 CONFIG := signoff/saar_sense.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := chopper aux_ota ripple_integrator aux_path
 CORNER ?= tt_1v80_27
 SEED ?= 7
 RUN := build/signoff/saar_sense
@@ -21,8 +20,7 @@ sim: layout
 trim: layout
 	@mkdir -p build/trim
 	@printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt_mm\n.option seed=$(SEED)\n.temp 27\n.param vdd=1.8\n' > build/trim/header.spice
-	@cat spice/gain_network.spice spice/bias.spice spice/clock_driver.spice spice/correction_stage.spice \
-		spice/main_stage.spice spice/output_stage.spice build/extracted/aux_path_merged.spice > build/trim/cells.spice
+	@cat spice/gain_network.spice spice/bias.spice spice/clock_driver.spice build/extracted/opamp_merged.spice > build/trim/cells.spice
 	SIGNOFF_HEADER=$$PWD/build/trim/header.spice SIGNOFF_NETLIST=$$PWD/build/trim/cells.spice SIGNOFF_DIR=build/trim SIGNOFF_VDD=1.8 \
 		SIGNOFF_VCM=0 python3 -m saar_sense.trimbench
 
@@ -30,12 +28,14 @@ gds:
 	$(PYTHON_EXE) layout/draw.py build/layout
 
 layout: gds
-	signoff run signoff/aux_path.toml --only drc,lvs
-	signoff extract signoff/aux_path.toml $(DRAWN)
+	signoff run signoff/opamp.toml --only drc,lvs
+	signoff extract signoff/opamp.toml aux_path opamp
 	python3 -m saar_sense.fingers build/extracted/aux_path.spice build/extracted/aux_path_merged.spice
+	python3 -m saar_sense.fingers build/extracted/opamp.spice build/extracted/opamp_merged.spice
 
 picture: gds
 	$(PYTHON_EXE) doc/picture.py build/layout/aux_path.gds doc/aux_path.png
+	$(PYTHON_EXE) doc/picture.py build/layout/opamp.gds doc/opamp.png
 
 test: pytest layout model signoff pending
 

@@ -80,7 +80,7 @@ def forced_offset(data):
     t = column(data, "time")
     error = (column(data, "v(out)") - column(data, "v(vref)")) / GAIN
     offset = settled_mean(t, error, FORCED_START, PERIOD, WINDOW_PERIODS, AGREEMENT)
-    split = column(data, "v(int_outp)") - column(data, "v(int_outn)")
+    split = column(data, "v(xdut.xop.int_outp)") - column(data, "v(xdut.xop.int_outn)")
     split_mean = period_mean(t, split, FORCED_START + WINDOW_PERIODS * PERIOD, PERIOD, WINDOW_PERIODS)
     return {"offset_uv": offset * 1e6, "integrator_split_v": split_mean}
 

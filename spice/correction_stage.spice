@@ -12,15 +12,9 @@ xmtn source_n ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 xm1 outn inp source_p source_p sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2 outp inn source_n source_n sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* degeneration, sets gm2 near 0.55 uS and the path crossover
-xrd1 source_p mid_a vss sky130_fd_pr__res_high_po w=0.35 l=440
-xrd2 mid_a mid_b vss sky130_fd_pr__res_high_po w=0.35 l=440
-xrd3 mid_b mid_c vss sky130_fd_pr__res_high_po w=0.35 l=440
-xrd4 mid_c source_n vss sky130_fd_pr__res_high_po w=0.35 l=440
-
-* wire loads
-cw_source_p source_p vss 5f
-cw_source_n source_n vss 5f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
+* degeneration, sets gm2 near 0.73 uS, the path crossover and the correction reach
+xrd1 source_p mid_a vss sky130_fd_pr__res_high_po w=0.35 l=330
+xrd2 mid_a mid_b vss sky130_fd_pr__res_high_po w=0.35 l=330
+xrd3 mid_b mid_c vss sky130_fd_pr__res_high_po w=0.35 l=330
+xrd4 mid_c source_n vss sky130_fd_pr__res_high_po w=0.35 l=330
 .ends correction_stage

@@ -54,20 +54,4 @@ xmrpn vbp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.5
 xmrnp vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrn2 vbn vbn rep_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrn1 rep_n rep_n vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=0.5 nf=1 ad=0.18125 as=0.18125 pd=1.83 ps=1.83
-
-* wire loads
-cw_tail tail vss 5f
-cw_fold_a fold_a vss 5f
-cw_fold_b fold_b vss 5f
-cw_node_a node_a vss 5f
-cw_node_b node_b vss 5f
-cw_source_a source_a vss 2f
-cw_source_b source_b vss 2f
-cw_gp gp vss 5f
-cw_gn gn vss 5f
-cw_nb nb vss 5f
-cw_ncas ncas vss 5f
-cw_pcas pcas vss 5f
-cw_vbp vbp vss 5f
-cw_vbn vbn vss 5f
 .ends main_stage

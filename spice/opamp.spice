@@ -7,16 +7,4 @@ xcor vdd vss ib_cor int_outp int_outn fold_a fold_b correction_stage
 * main path
 xmain vdd vss ib_main inp inn fold_a fold_b gp gn main_stage
 xout vdd vss gp gn out int_inn int_inp output_stage
-
-* wire loads between blocks
-cw_inp inp vss 10f
-cw_inn inn vss 10f
-cw_int_inp int_inp vss 5f
-cw_int_inn int_inn vss 5f
-cw_int_outp int_outp vss 10f
-cw_int_outn int_outn vss 10f
-cw_fold_a fold_a vss 10f
-cw_fold_b fold_b vss 10f
-cw_gp gp vss 10f
-cw_gn gn vss 10f
 .ends opamp

@@ -15,7 +15,4 @@ xcmn gn out sky130_fd_pr__cap_mim_m3_1 w=11.55 l=11.55
 xcm2a nest_a out sky130_fd_pr__cap_mim_m3_1 w=21.94 l=21.94
 xcm2b nest_b vss sky130_fd_pr__cap_mim_m3_1 w=21.94 l=21.94
 * 0.96 pF, cm2 / cm1 as before, so the doublet stays where it was and the slow tail shrinks with it
-
-* wire loads
-cw_out out vss 20f
 .ends output_stage

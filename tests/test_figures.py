@@ -68,7 +68,7 @@ def forced_data(offset, split, step=0.0, end=24e-6):
     error = offset + step * (time < 21e-6)
     ripple = np.sin(2 * np.pi * time / 500e-9)
     return {"time": time, "v(out)": 0.9 + 20 * error + 1e-4 * ripple, "v(vref)": np.full_like(time, 0.9),
-            "v(int_outp)": 0.5 + split / 2 + 0.01 * ripple, "v(int_outn)": 0.5 - split / 2 - 0.01 * ripple}
+            "v(xdut.xop.int_outp)": 0.5 + split / 2 + 0.01 * ripple, "v(xdut.xop.int_outn)": 0.5 - split / 2 - 0.01 * ripple}
 
 
 def test_forced_offset_reads_the_offset_and_the_integrator_split():
