@@ -49,7 +49,7 @@ alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
 save v(out) v(vref) v(xdut.xop.int_outp) v(xdut.xop.int_outn)
-tran 1n 62u 0 10n
+tran 1n 62u 0 20n
 wrdata chop.dat v(out) v(vref) v(xdut.xop.int_outp) v(xdut.xop.int_outn)
 .endc
 .end

@@ -40,7 +40,7 @@ alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
 save v(out) v(sense_p) v(sense_n)
-tran 1n 130u 0 10n
+tran 1n 130u 0 20n
 wrdata settling.dat v(out) v(sense_p) v(sense_n)
 .endc
 .end

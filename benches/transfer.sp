@@ -11,7 +11,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
 * 0 mV for 42 us, then -25 mV and +25 mV for 80 us each, levels as in saar_sense.figures
-isense 0 rail_p pwl(0 0 42u 0 42.1u {-25m/rsense} 122u {-25m/rsense} 122.1u {25m/rsense} 202u {25m/rsense})
+isense 0 rail_p pwl(0 0 42u 0 42.1u {-25m/rsense} 102u {-25m/rsense} 102.1u {25m/rsense} 162u {25m/rsense})
 vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edge} {period})
 
 * integrator outputs and inputs held at the mean of the two static states
@@ -39,7 +39,7 @@ alterparam v3n_start=$&mean_n
 alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
-tran 1n 202u 0 10n
+tran 1n 162u 0 20n
 wrdata transfer.dat v(out) v(sense_p) v(sense_n)
 .endc
 .end

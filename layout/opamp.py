@@ -737,7 +737,7 @@ def opamp():
     for net, riser_x in (("inp", 3.0), ("inn", 1.5)):
         px, py = pin(path, path_x, 0, net)
         mx, my = pin(main, main_x, row, net)
-        line("met4", [(0.05, py), (px, py)])
+        line("met4", [(0.2, py), (px, py)])
         via3(c, riser_x, py)
         line("met3", [(riser_x, py), (riser_x, my)])
         via3(c, riser_x, my)

@@ -540,8 +540,8 @@ def build(inputs, figures_only=False):
         samples = read_mc_samples(inputs.model / "model_mc_samples.csv", summary)
         responses = closed_loops(inputs.closed_loop, names)
         pins = read_pins()
-    if not (DOC / "aux_path.png").exists():
-        fail(DOC / "aux_path.png", "missing, make picture draws it")
+    if not (DOC / "opamp.png").exists():
+        fail(DOC / "opamp.png", "missing, make picture draws it")
 
     label = f"signoff run at {stamp['commit']}, {channel}"
     inputs.out.mkdir(parents=True, exist_ok=True)
@@ -564,7 +564,7 @@ def document(inputs, stamp, corners, specs, rows, channel, summary, samples, pin
     commit = stamp["commit"]
     codes = sorted({code for code, _, _ in samples.values() if code is not None})
     where = {path: shown(path) for path in (inputs.run, inputs.model, inputs.closed_loop)}
-    picture = Path(os.path.relpath(DOC / "aux_path.png", inputs.out)).as_posix()
+    picture = Path(os.path.relpath(DOC / "opamp.png", inputs.out)).as_posix()
 
     def figure(key, caption, tag):
         return f"![{caption}]({made[key].name})\n\n{caption} (run {commit}, {tag}).\n"
@@ -578,7 +578,7 @@ saar-sense is a SKY130 hard macro that senses the current of a core rail. It amp
 
     OUT = VREF + G * (SENSE_P - SENSE_N),   G = 20 at the middle code
 
-A difference amplifier of res_high_po resistors sets the gain around a chopper offset-stabilized operational amplifier. The chopped auxiliary path cancels the offset of the main path, so the offset stays within 100 uV while the logic around the macro switches the shared supply. A 5-bit word on GAIN[4:0] trims the gain over +-3 % in steps of about 0.19 %. The offset is never trimmed. The auxiliary path (both choppers, aux_ota and ripple_integrator) is drawn, and the other blocks are schematics.
+A difference amplifier of res_high_po resistors sets the gain around a chopper offset-stabilized operational amplifier. The chopped auxiliary path cancels the offset of the main path, so the offset stays within 100 uV while the logic around the macro switches the shared supply. A 5-bit word on GAIN[4:0] trims the gain over +-3 % in steps of about 0.19 %. The offset is never trimmed. The operational amplifier is drawn, and the gain network, the bias and the clock driver are schematics.
 
 ## Pins
 
@@ -590,7 +590,7 @@ A difference amplifier of res_high_po resistors sets the gain around a chopper o
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/saar_sense.toml` at commit {commit} ({stamp['date']}, {stamp['cores']} cores). Channel figures are simulated in ngspice on the extraction of the drawn auxiliary path with the other blocks as schematics, and the netlist column gives this as "{channel}". Figures of the behavioural model are tagged model, and those of the trim state machine are tagged logic.
+Every figure below comes from `signoff run signoff/saar_sense.toml` at commit {commit} ({stamp['date']}, {stamp['cores']} cores). Channel figures are simulated in ngspice on the extraction of the drawn operational amplifier with the other blocks as schematics, and the netlist column gives this as "{channel}". Figures of the behavioural model are tagged model, and those of the trim state machine are tagged logic.
 
 Each corner column gives the worst figure at that corner over both common modes and every mismatch sample, judged against the limit. The offset at a corner is the worse of mean minus and mean plus three sigma over the samples of each common mode. A row marked not run at a corner is held at fewer corners by its configuration. The status column gives the verdict of signoff on the whole row. Stretch rows gate nothing.
 
@@ -611,11 +611,11 @@ The gain is trimmed once at 27 C and 1.8 V by the production procedure, and the 
 {figure("ripple", "Output ripple of the worst sample over the quiet window", channel)}
 {figure("startup", "Output after a 10 us VDD ramp at each corner, clock from the end of the ramp", channel)}
 {figure("settling", "Output after the input steps from -25 to +25 mV at 10 us and back at 70 us, 0 V common mode, at each corner", channel)}
-## Drawn auxiliary path
+## Drawn operational amplifier
 
-Both choppers, aux_ota and ripple_integrator are drawn as one cell, aux_path, whose extraction stands for the four schematics in every channel bench.
+The cell opamp holds the auxiliary path (both choppers, aux_ota and ripple_integrator, drawn as the cell aux_path) below the main path (main_stage, correction_stage and output_stage with CM1, CM2 and its twin), placed and wired. Its extraction stands for all of them in every channel bench.
 
-![drawn auxiliary path]({picture})
+![drawn operational amplifier]({picture})
 """
     return text
 

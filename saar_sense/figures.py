@@ -31,7 +31,7 @@ SETTLE_PERIODS = 20
 SETTLE_AGREEMENT = 20e-6
 
 # transfer levels (step, end, input), as in benches/transfer.sp
-LEVELS = {"zero": (0.0, 42e-6, 0.0), "low": (42e-6, 122e-6, -25e-3), "high": (122e-6, 202e-6, 25e-3)}
+LEVELS = {"zero": (0.0, 42e-6, 0.0), "low": (42e-6, 102e-6, -25e-3), "high": (102e-6, 162e-6, 25e-3)}
 INPUT_TOLERANCE = 1e-3
 
 # settling steps, as in benches/settling.sp
