@@ -341,6 +341,161 @@ configuration that lists them, `--corner ff_1v62_105 --schematic`, at commit
 b31008d). Both are block targets, and every row holds at that
 corner in CI at commit 15a9154.
 
+Correction reach with the opamp drawn
+-------------------------------------
+
+With the whole opamp drawn and extracted, the correction loop reached 36.4 mV
+of main-path offset at tt_1v80_27, 31.4 mV at ss_1v62_105, 36.5 mV at
+ss_1v62_0, 38.4 mV at ff_1v98_0 and only 24.4 mV at ff_1v62_105 before the
+channel offset passed 100 uV (forced_offset at +-20 to +-40 mV in 5 mV steps,
+0 V common mode, the smaller of the two signs by linear interpolation, on the
+layout of commit 8b0322c drawn with the degeneration strips at 44 um, outside
+CI). The main path's own offset, read at the operating point of a scratch deck
+that holds both correction inputs at 0.4 V with the choppers static, over the
+30 mismatch samples of signoff, is given in the table below (`signoff sim` of a scratch configuration with that deck
+as its only bench, at each corner, on the joined extraction of commit
+7317637, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 35
+
+   * - corner
+     - mean (mV)
+     - sigma (mV)
+     - three sigma (mV)
+   * - tt_1v80_27
+     - 1.08
+     - 7.02
+     - -19.97 to 22.12
+   * - ss_1v62_105
+     - 0.90
+     - 6.78
+     - -19.44 to 21.24
+   * - ss_1v62_0
+     - 1.14
+     - 7.25
+     - -20.61 to 22.88
+   * - ff_1v98_0
+     - 1.04
+     - 6.93
+     - -19.76 to 21.84
+   * - ff_1v62_105
+     - -0.29
+     - 6.70
+     - -20.39 to 19.81
+
+The reach at ff_1v62_105 was under 1.5 times that offset.
+
+The cause of the reach lost since the schematic is the capacitance on the two
+aux outputs, between aux_ota and the output chopper. Every half period the
+output chopper swaps these nodes between the two integrator inputs, so their
+capacitance carries charge from one integrator input to the other like a
+resistor of 1 / (2 fch C), about 16 Mohm for the 16 fF of wiring on each,
+in parallel with the output resistance of aux_ota. The dc gain of the
+correction loop falls with it, so the integrator needs a larger residual
+input to hold the split that cancels a given offset, and the residual passes
+100 uV at a smaller force. With 40 mV forced at tt_1v80_27 the channel offset
+reads 44.9 and -55.3 uV on the joined extraction of commit 7317637, 20.5 and
+-26.8 uV when the 43 capacitors on the two aux outputs are taken out of a
+scratch copy of that netlist, and 45.0 and -50.0 uV when the 27 on the two
+outputs of the input chopper are taken out instead. The rest of the loss is
+the junction capacitance of the output chopper and of the output devices of
+aux_ota, which the extraction carries in the devices themselves. The reach
+scales with gm2 / gm5 at a given integrator window, and the window is
+narrowest at ff_1v62_105, so gm2 was raised. Three attempts, each on a scratch
+copy of the extraction of commit 8b0322c with the strip lengths and MIM sides
+edited and the schematics to match:
+
+1. gm2 raised 1.25 times (degeneration strips of 35.2 um) and CM3 1.25 times
+   (units of 35.2 um), so f_x stays where it was: 30.4 mV at ff_1v62_105, and
+   the settling row 20.9 us there.
+2. gm2 raised 4/3 times (strips of 33 um) with CM3 as in the first attempt:
+   32.2 mV at ff_1v62_105, settling 20.0 us.
+3. gm2 raised 4/3 times with CM3 unchanged: 32.0 mV at ff_1v62_105,
+   settling 17.5 us, loop phase margin 73.4 degrees at ff_1v98_0.
+
+The third is kept: the degeneration is four resistors of 330 um, gm2 near
+0.73 uS, and f_x rises by a third, which speeds the offset loop and shortens
+the slow tail, because the doublet's zero moves away from f_n. CM3 stays at
+four 2 pF units a side. On the extraction of commit 7317637 the reach is
+given below (forced_offset with `--samples 0` at 0 V common mode and forces
+from +-30 to +-60 mV in 5 mV steps, linear interpolation between the two
+forces about 100 uV, outside CI). The ratio is the reach over the larger
+magnitude of the main path's three-sigma range above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - corner
+     - negative (mV)
+     - positive (mV)
+     - reach (mV)
+     - ratio
+   * - tt_1v80_27
+     - -49.5
+     - 51.9
+     - 49.5
+     - 2.24
+   * - ss_1v62_105
+     - -41.9
+     - 44.2
+     - 41.9
+     - 1.97
+   * - ss_1v62_0
+     - -49.1
+     - 51.8
+     - 49.1
+     - 2.15
+   * - ff_1v98_0
+     - -52.7
+     - 55.3
+     - 52.7
+     - 2.41
+   * - ff_1v62_105
+     - -32.9
+     - 37.1
+     - 32.9
+     - 1.61
+
+Every corner reaches at least 1.5 times its main-path offset. Drawing the aux
+outputs with less capacitance would win reach too, and has not been tried.
+
+Quiet offset with the opamp drawn
+---------------------------------
+
+With no mismatch the channel offset reads -3.91 uV at tt_1v80_27 (chop,
+`--samples 0`, commit 7317637, outside CI), against 0.05 uV on the schematic
+and -3.7 uV with aux_path alone drawn. It comes from the many small couplings
+of the extraction: a scratch copy of the netlist without its capacitors under
+1 fF reads -0.09 uV, and one without those under 0.1 fF (8.5 fF of 4,574)
+reads -3.86 uV, so no single coupling carries it. It stays under 10 uV, so no
+asymmetry of the layout is mended for it.
+
+Forced offset on the drawn amplifier
+------------------------------------
+
+The drawn amplifier has no node between its input pin and the gate of the
+main input pair, so the forced_offset bench can no longer put its source in
+series with that gate. Two replicas of the main input pair and its tail read
+the amplifier inputs through unity buffers, one with the force in series with
+the gate on inp, and the difference of their drain currents is injected into
+the two folding nodes. Their tails take their gate from the ib_main node of
+the drawn amplifier, so they carry its tail current. A first version fed the
+replicas from a 5 uA source of their own and needed 8 % more integrator split
+than the series source, because the bias block delivers less than 5 uA to
+main_stage. On the schematic at tt_1v80_27 and 0 V the series source and the
+replicas read 5.00 and 5.01 uV at +15 mV, -5.11 and -5.12 uV at -15 mV, 45.3
+and 45.6 uV at +50 mV and -48.3 and -48.6 uV at -50 mV (`signoff sim
+signoff/saar_sense.toml forced_offset --schematic`, the two decks side by side
+on the tree of commit 8b0322c before it was committed).
+
+CI time with the opamp drawn
+----------------------------
+
+CI_TIME_TEXT
+
 Slow-corner setup of the code prediction
 ----------------------------------------
 
