@@ -5,7 +5,7 @@ chop: offset and ripple with chopping on, quiet and with a square wave on vdd
 .param clock_static=0
 .param period=500n edge=2n
 .param v3p_start=0.5 v3n_start=0.5 xp_start=0.6 xn_start=0.6
-.param wave1_start=30u wave2_start=46u cycles=32
+.param wave1_start=26u wave2_start=40u cycles=28
 
 * supply through 1 ohm, a 20 mV square wave about the mean, in phase with the clock edge, then a quarter period later
 vsup vsup 0 {vdd}
@@ -49,7 +49,7 @@ alterparam xp_start=$&mean_xp
 alterparam xn_start=$&mean_xn
 reset
 save v(out) v(vref) v(xdut.xop.int_outp) v(xdut.xop.int_outn)
-tran 1n 62u 0 20n
+tran 1n 54u 0 40n
 wrdata chop.dat v(out) v(vref) v(xdut.xop.int_outp) v(xdut.xop.int_outn)
 .endc
 .end

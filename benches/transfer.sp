@@ -10,7 +10,7 @@ transfer: gain of the whole channel from -25 mV and +25 mV with chopping on
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
-* 0 mV for 42 us, then -25 mV and +25 mV for 80 us each, levels as in saar_sense.figures
+* 0 mV for 42 us, then -25 mV and +25 mV for 60 us each, levels as in saar_sense.figures
 isense 0 rail_p pwl(0 0 42u 0 42.1u {-25m/rsense} 102u {-25m/rsense} 102.1u {25m/rsense} 162u {25m/rsense})
 vclock clk_source 0 pulse({vdd*clock_static} {vdd} 0 {edge} {edge} {period/2-edge} {period})
 

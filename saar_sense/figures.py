@@ -15,9 +15,9 @@ GAIN = 20.0
 PERIOD = 500e-9
 
 # chop timeline, as in benches/chop.sp
-QUIET = 26e-6
-EDGE_WINDOWS = 42e-6
-QUARTER_WINDOWS = 58e-6
+QUIET = 22e-6
+EDGE_WINDOWS = 36e-6
+QUARTER_WINDOWS = 50e-6
 WINDOW_PERIODS = 4
 AGREEMENT = 2e-6
 

@@ -64,7 +64,7 @@ def stimulus(levels, times, vdd):
                 points[f"vg{bit}"] += [time, vdd * ((code >> bit) & 1)]
     lines = [f"alter @{source}[pwl] = [ {' '.join(f'{value:.9g}' for value in values)} ]"
              for source, values in points.items()]
-    return "\n".join(lines + [f"tran 1n {times[-1]:.9g} 0 10n", ""])
+    return "\n".join(lines + [f"tran 1n {times[-1]:.9g} 0 20n", ""])
 
 
 def read_levels(data, levels, times, vdd):

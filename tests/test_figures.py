@@ -7,15 +7,15 @@ from saar_sense.waveform import WaveformError, read_wrdata
 
 TIME = np.linspace(0, 74e-6, 74 * 200 + 1)
 
-# chop deck: quiet to 30 us, square wave at the edge to 46 us, a quarter period later to 62 us
-CHOP_TIME = np.linspace(0, 62e-6, 62 * 200 + 1)
+# chop deck: quiet to 26 us, square wave at the edge to 40 us, a quarter period later to 54 us
+CHOP_TIME = np.linspace(0, 54e-6, 54 * 200 + 1)
 
 
-def chop_data(quiet, edge, quarter, ripple=0.0, end=62e-6):
+def chop_data(quiet, edge, quarter, ripple=0.0, end=54e-6):
     time = CHOP_TIME[CHOP_TIME <= end]
-    error = np.where(time < 30.1e-6, quiet, np.where(time < 46.1e-6, quiet + edge, quiet + quarter))
+    error = np.where(time < 26.1e-6, quiet, np.where(time < 40.1e-6, quiet + edge, quiet + quarter))
     # the start and each square wave upset the output until the last 4 us of their runs
-    upset = (time < 26e-6) | ((time > 30.1e-6) & (time < 42e-6)) | ((time > 46.1e-6) & (time < 58e-6))
+    upset = (time < 22e-6) | ((time > 26.1e-6) & (time < 36e-6)) | ((time > 40.1e-6) & (time < 50e-6))
     error = error + 50e-6 * upset
     out = 0.9 + 20 * error + ripple / 2 * np.sign(np.sin(2 * np.pi * time / 500e-9))
     return {"time": time, "v(out)": out, "v(vref)": np.full_like(time, 0.9)}
@@ -44,7 +44,7 @@ def test_chop_ripple_is_peak_to_peak_in_millivolts():
 
 def test_chop_refuses_an_unsettled_window():
     data = chop_data(0.0, 0.0, 0.0)
-    data["v(out)"] = data["v(out)"] + 20 * 5e-6 * (CHOP_TIME > 26e-6) * (CHOP_TIME < 28e-6)
+    data["v(out)"] = data["v(out)"] + 20 * 5e-6 * (CHOP_TIME > 22e-6) * (CHOP_TIME < 24e-6)
 
     with pytest.raises(NotSettled):
         figures.chop(data)
@@ -52,7 +52,7 @@ def test_chop_refuses_an_unsettled_window():
 
 def test_chop_refuses_a_run_that_ends_before_its_last_window():
     with pytest.raises(MeasureError):
-        figures.chop(chop_data(0.0, 0.0, 0.0, end=61e-6))
+        figures.chop(chop_data(0.0, 0.0, 0.0, end=53e-6))
 
 
 def test_chop_needs_its_columns():

@@ -62,7 +62,7 @@ def test_stimulus_sets_each_bit_and_the_input():
     assert values["@vg2[pwl]"][1::2] == [VDD] * 8
     assert values["@vinput[pwl]"][1::2] == [0.005] * 4 + [0.025] * 4
     assert values["@vinput[pwl]"][0::2] == pytest.approx([0, 42e-6, 42.1e-6, 84e-6, 84.1e-6, 144e-6, 144.1e-6, 186e-6])
-    assert lines[-1] == "tran 1n 0.000186 0 10n"
+    assert lines[-1] == "tran 1n 0.000186 0 20n"
 
 
 def test_settled_levels_give_each_code_its_readings():

@@ -123,9 +123,9 @@ The operational amplifier is drawn by klayout.db scripts in `layout/`, run with 
 | correction_stage | 36.0 x 67.5 | 2,430 | pair, tails and the four degeneration resistors (forty 33 um strips in one array) as mirror images about the bias diode; outputs between two vss shields |
 | main_stage | 93.0 x 62.0 | 5,766 | input pair as a cross-coupled quad with dummies on its own filtered well; sinks, cascodes and both mirrors as mirror images about the pair, folding nodes on mirrored tracks between shields; well filter of twenty 50 um strips in series |
 | output_stage | 56.0 x 62.0 | 3,472 | CM2 and its twin as mirror images inside a vss frame, nothing else within 8 um of their top plates; CM1 as a side-by-side pair |
-| opamp | 368.5 x 211.5 | 77,965 | main path in one row above aux_path; the output stage centred on the two integrator inputs, so CM2 and its twin reach them as mirror images; folding nodes across the channel between two vss shields |
+| opamp | 368.5 x 211.5 | 77,933 | main path in one row above aux_path; the output stage centred on the two integrator inputs, so CM2 and its twin reach them as mirror images; folding nodes across the channel between two vss shields |
 
-The sizes are those of the GDS, and the areas are the `area_um2` figures of `signoff run signoff/opamp.toml` (AREA_RUN). The input chopper sits 8 um from aux_ota and the output chopper 8 um from aux_ota and ripple_integrator, because at 4 um the extraction coupled the phase lines into the folding node of aux_ota and the nulling node of ripple_integrator (Design notes, Phase lines coupling into the folding and nulling nodes).
+The sizes are those of the GDS, and the areas are the `area_um2` figures of `signoff run signoff/opamp.toml` in CI at commit 08fb85d. The input chopper sits 8 um from aux_ota and the output chopper 8 um from aux_ota and ripple_integrator, because at 4 um the extraction coupled the phase lines into the folding node of aux_ota and the nulling node of ripple_integrator (Design notes, Phase lines coupling into the folding and nulling nodes).
 
 Every channel bench simulates the extraction of opamp in place of its seven schematics, and the block benches of the model that drive aux_path and correction_stage on their own simulate the extractions of those two cells. Magic extracts each finger as its own transistor, so `saar_sense/fingers.py` joins parallel fingers of one gate, body and length before the benches run, as netgen does in LVS. The joined netlist keeps every capacitance, and it nearly halves the time of a chopped run (79 s to 42 s for one chop run at tt_1v80_27 at commit b31008d, `signoff sim signoff/saar_sense.toml chop --corner tt_1v80_27 --samples 0` on the joined extraction of aux_path and a scratch configuration on Magic's own, side by side on 8 cores). A planted layout fault, `tests/faults/output_chopper_phases_swapped.patch`, takes the phase lines of the output chopper from the wrong tracks, and LVS of aux_path must fail on it.
 
@@ -184,7 +184,7 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 
 | bench | analysis | figures |
 |---|---|---|
-| chop | transient, chopping on, zero input, 62 us: a quiet window to 30 us, then a 20 mV square wave on VDD in phase with the clock edge for 16 us, then a quarter period later for 16 us, each read over its last 4 us | offset_uv, ripple_mvpp |
+| chop | transient, chopping on, zero input, 54 us: a quiet window to 26 us, then a 20 mV square wave on VDD in phase with the clock edge for 14 us, then a quarter period later for 14 us, each read over its last 4 us, in steps of at most 40 ns | offset_uv, ripple_mvpp |
 | transfer | transient, chopping on, 0, -25 and +25 mV, each level read once settled (below) | gain |
 | trim | command bench `saar_sense.trimbench`: trim_code at 27 C, 1.8 V and 0 V common mode, then readings at the corner with the code found, each level read once settled (below) | residual_pct, error_pct |
 | psrr | transient, 20 mV 20 kHz sine on VDD, fitted over two periods | psrr_db |
@@ -200,7 +200,7 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 | model | command bench `saar_sense.modelbench`: block benches in `benches/model/` fit the Verilog-A model, then the bandwidth deck runs on the transistors and the model runs in the same surroundings | bw_error_pct, and the fitted parameters (Design notes, Behavioural model) |
 | aux_path (signoff/aux_path.toml) | ac on the drawn path alone, fed from 9.5 kohm at the amplifier common mode, loaded by correction_stage and the nested Miller capacitor and its twin, choppers static, Tian probes in both common-mode loops | aux_cmfb_pm_deg, integrator_cmfb_pm_deg |
 
-A level that follows a step of input or code, and the first level of a run, is read only once two successive windows of 20 chopping periods (10 us) agree within 20 uV at OUT (1 uV at the input), searched period by period from 20 us after the step, three times the longest tail time constant that the settling bench showed (6.5 us at ss_1v62_105, fitted to the tails of scratch runs of the settling bench on the circuit of commit 785836b), and a level that has not settled when its deck ends fails its row instead of printing a figure (`measure.first_settled_mean`). transfer and trim follow this, trim at its production step (27 C, 1.8 V) and at its corner step alike, and each prints the time at which every level settled. The range bench sweeps the input in 5 mV steps and then halves a bracket of 5 mV eight times at each end, which leaves each end within 20 uV of input, in 9.4 s a run on average in CI at commit bdd0896, in place of the sweep of 441 points. The other transients simulate only as far as their last window, save only the nodes that their figures read, and take steps of at most 20 ns.
+A level that follows a step of input or code, and the first level of a run, is read only once two successive windows of 20 chopping periods (10 us) agree within 20 uV at OUT (1 uV at the input), searched period by period from 20 us after the step, three times the longest tail time constant that the settling bench showed (6.5 us at ss_1v62_105, fitted to the tails of scratch runs of the settling bench on the circuit of commit 785836b), and a level that has not settled when its deck ends fails its row instead of printing a figure (`measure.first_settled_mean`). transfer and trim follow this, trim at its production step (27 C, 1.8 V) and at its corner step alike, and each prints the time at which every level settled. The range bench sweeps the input in 5 mV steps and then halves a bracket of 5 mV eight times at each end, which leaves each end within 20 uV of input, in 9.4 s a run on average in CI at commit bdd0896, in place of the sweep of 441 points. The other transients simulate only as far as their last window, save only the nodes that their figures read, and take steps of at most 20 ns, except chop, whose steps are at most 40 ns (Design notes, CI time with the opamp drawn).
 
 The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults each make the transfer_typical row fail: `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input, and `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
