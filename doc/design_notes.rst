@@ -465,12 +465,14 @@ outputs with less capacitance would win reach too, and has not been tried.
 Quiet offset with the opamp drawn
 ---------------------------------
 
-With no mismatch the channel offset reads -3.91 uV at tt_1v80_27 (chop,
-`--samples 0`, commit 7317637, outside CI), against 0.05 uV on the schematic
+With no mismatch the quiet offset reads -3.89 uV at tt_1v80_27 and 0 V
+common mode, and the offset with the supply disturbed -4.33 uV (chop,
+`--samples 0`, commit 0173f1b, outside CI), against 0.05 uV on the schematic
 and -3.7 uV with aux_path alone drawn. It comes from the many small couplings
-of the extraction: a scratch copy of the netlist without its capacitors under
-1 fF reads -0.09 uV, and one without those under 0.1 fF (8.5 fF of 4,574)
-reads -3.86 uV, so no single coupling carries it. It stays under 10 uV, so no
+of the extraction. On the chop deck of commit 7317637 the channel offset read
+-3.91 uV, a scratch copy of the netlist without its capacitors under 1 fF
+read -0.09 uV, and one without those under 0.1 fF (8.5 fF of 4,574) read
+-3.86 uV, so no single coupling carries it. It stays under 10 uV, so no
 asymmetry of the layout is mended for it.
 
 Forced offset on the drawn amplifier
@@ -494,7 +496,48 @@ on the tree of commit 8b0322c before it was committed).
 CI time with the opamp drawn
 ----------------------------
 
-CI_TIME_TEXT
+CI on a clean clone at commit 1795196, the first with opamp extracted in every
+channel bench, took 193 core-minutes of user plus system time on 8 cores
+against the budget of 150, with chop at 93.9 and trim at 26.7 (core-minutes
+of each bench read from the times of its run folders, as in the README's
+tally). Commit 7317637 joined each chain of series strips of the extraction
+into one strip of the summed length, let chop, settling and transfer take
+steps of up to 20 ns in place of 10 ns, and held each transfer level 60 us in
+place of 80 us.
+
+The time of a run on this machine grows with the number of runs beside it,
+so a figure taken with eight runs side by side cannot be held to a budget
+set for a 2-core machine. CI at commit 08fb85d took 289 core-minutes on 8
+cores (43 min 13 s of wall time), with a chop run at 35.0 s on average, while
+the same chop deck at ss_1v62_105 took 27.8 and 28.3 s with two runs side by
+side (sample 1 at 0 V common mode, by hand with ngspice on two cores). CI is
+therefore timed with its processes held to two cores (`taskset -c 0,1`), where
+signoff runs two benches at a time, as it would on a 2-core machine.
+
+Commit 0173f1b shortened chop and trim:
+
+- chop reads its quiet window from 22 us in place of 26 us, starts each
+  supply disturbance 4 us earlier and reads it 10 us after its start in place
+  of 12 us, which ends the deck at 54 us in place of 62 us, and takes steps
+  of up to 40 ns. At ss_1v62_105 sample 1 the deck keeps 6,696 time points in
+  place of 8,934 and took 23.6 and 24.1 s against 27.8 and 28.3 s, side by
+  side as above.
+- trim takes steps of up to 20 ns in place of 10 ns. At tt_1v80_27 its three
+  reading decks keep 49,742 time points in place of 68,395, and the residual
+  gain error moves from 0.07445 to 0.07452 %.
+
+The shorter chop deck reads the offset row about 1 uV less extreme. Read from
+the chop runs of CI at commit 08fb85d with the windows moved to 22, 40 and
+56 us, the worst three-sigma figure at ss_1v62_105 and 0 V goes from -76.85
+to -75.89 uV, and the largest change of one sample is 1.4 uV. With steps of
+40 ns alone on the old timeline it reads -76.97 uV and one sample moves by up
+to 3.8 uV. The deck of commit 0173f1b reads -76.20 uV at 0 V and -72.09 uV
+at 0.3 V against -76.85 and -73.13 uV (`signoff sim signoff/saar_sense.toml
+chop --corner ss_1v62_105` on its tree before it was committed). The row
+keeps 23 uV of margin, and the figure the datasheet gives is the one of the
+shorter deck.
+
+FINAL_CI_TEXT
 
 Slow-corner setup of the code prediction
 ----------------------------------------
