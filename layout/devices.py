@@ -226,14 +226,13 @@ def resistor(c, x, y, w, l):
     c.box("polyres", x, y, x + w, y + l)
     c.box("psdm", x - 0.11, y - head - 0.11, x + w + 0.11, y + l + head + 0.11)
     c.box("npc", x - 0.095, y - head - 0.095, x + w + 0.095, y + l + head + 0.095)
-    slots = 1 if w < 1 else 2
+    # as many 0.19 slots at 0.71 pitch as the kit's generator puts across the head
+    slots = int((w + 0.36) / 0.71 + 1e-6)
     heads = []
     for y0, y1 in ((y - 2.0, y), (y + l, y + l + 2.0)):
-        if slots == 1:
-            c.box("licon", x + w / 2 - 0.095, y0, x + w / 2 + 0.095, y1)
-        else:
-            c.box("licon", x + w / 2 - 0.45, y0, x + w / 2 - 0.26, y1)
-            c.box("licon", x + w / 2 + 0.26, y0, x + w / 2 + 0.45, y1)
+        for k in range(slots):
+            middle = x + w / 2 + (k - (slots - 1) / 2) * 0.71
+            c.box("licon", middle - 0.095, y0, middle + 0.095, y1)
         c.box("li", x, y0 - 0.08, x + w, y1 + 0.08)
         c.cuts("mcon", x + 0.05, y0 + 0.01, x + w - 0.05, y1 - 0.02)
         heads.append(c.box("met1", x + 0.05, y0 - 0.055, x + w - 0.05, y1 + 0.05))

@@ -102,38 +102,4 @@ xr2b_2_3 chain_b2_2 chain_b2_3 vss sky130_fd_pr__res_high_po w=2.85 l=679.91
 xr2b_2_4 chain_b2_3 chain_b2_4 vss sky130_fd_pr__res_high_po w=2.85 l=679.91
 xr2b_2_5 chain_b2_4 vref vss sky130_fd_pr__res_high_po w=2.85 l=679.91
 
-* estimated wire loads
-* gate lines run to both legs, segment taps are short straps, chain nodes are strip jumpers
-cw_bypass0 bypass0 vss 10f
-cw_bypass1 bypass1 vss 10f
-cw_bypass2 bypass2 vss 10f
-cw_bypass3 bypass3 vss 10f
-cw_bypass4 bypass4 vss 10f
-cw_tap_a1 tap_a1 vss 5f
-cw_tap_a2 tap_a2 vss 5f
-cw_tap_a3 tap_a3 vss 5f
-cw_tap_a4 tap_a4 vss 5f
-cw_tap_a5 tap_a5 vss 5f
-cw_tap_b1 tap_b1 vss 5f
-cw_tap_b2 tap_b2 vss 5f
-cw_tap_b3 tap_b3 vss 5f
-cw_tap_b4 tap_b4 vss 5f
-cw_tap_b5 tap_b5 vss 5f
-cw_chain_a1_1 chain_a1_1 vss 3f
-cw_chain_a1_2 chain_a1_2 vss 3f
-cw_chain_a1_3 chain_a1_3 vss 3f
-cw_chain_a1_4 chain_a1_4 vss 3f
-cw_chain_a2_1 chain_a2_1 vss 3f
-cw_chain_a2_2 chain_a2_2 vss 3f
-cw_chain_a2_3 chain_a2_3 vss 3f
-cw_chain_a2_4 chain_a2_4 vss 3f
-cw_chain_b1_1 chain_b1_1 vss 3f
-cw_chain_b1_2 chain_b1_2 vss 3f
-cw_chain_b1_3 chain_b1_3 vss 3f
-cw_chain_b1_4 chain_b1_4 vss 3f
-cw_chain_b2_1 chain_b2_1 vss 3f
-cw_chain_b2_2 chain_b2_2 vss 3f
-cw_chain_b2_3 chain_b2_3 vss 3f
-cw_chain_b2_4 chain_b2_4 vss 3f
-
 .ends gain_network
