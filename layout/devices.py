@@ -203,6 +203,38 @@ def mos(c, x, y, kind, w, l, nf=1, join=True, flip=False):
     return device
 
 
+def plain_mos(c, x, y, kind, w, l, reach=(0.13, 0.13)):
+    """One finger from (x, y) whose gate is a bare poly strip reaching below and above the diffusion."""
+    length = l + 2 * SD
+    c.box("diff", x, y, x + length, y + w)
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    c.box(implant, x - IMPLANT_MARGIN, y - IMPLANT_MARGIN, x + length + IMPLANT_MARGIN, y + w + IMPLANT_MARGIN)
+    if kind.endswith("lvt"):
+        c.box("lvtn", x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+
+    device = Mos()
+    device.gate = c.box("poly", x + SD, y - reach[0], x + SD + l, y + w + reach[1])
+    device.columns = []
+    for cx in (x + SD / 2, x + SD + l + SD / 2):
+        c.cuts("licon", cx - 0.085, y + 0.06, cx + 0.085, y + w - 0.06)
+        c.box("li", cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
+        c.cuts("mcon", cx - 0.085, y + 0.06, cx + 0.085, y + w - 0.06)
+        device.columns.append(c.box("met1", cx - 0.13, y, cx + 0.13, y + w))
+    device.box = (snap(x), snap(y), snap(x + length), snap(y + w))
+    device.source, device.drain = device.columns
+    return device
+
+
+def poly_contact(c, x, y):
+    """Poly pad centred on (x, y), contacted up to met1."""
+    c.box("poly", x - 0.2, y - 0.165, x + 0.2, y + 0.165)
+    c.box("npc", x - 0.25, y - 0.185, x + 0.25, y + 0.185)
+    c.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    c.box("li", x - 0.2, y - 0.085, x + 0.2, y + 0.085)
+    c.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return c.box("met1", x - 0.2, y - 0.115, x + 0.2, y + 0.115)
+
+
 def tap(c, x0, y0, x1, y1, kind):
     """Substrate (kind p) or well (kind n) tap strip brought out on met1."""
     c.box("tap", x0, y0, x1, y1)

@@ -4,6 +4,7 @@ from pathlib import Path
 from devices import CELLS, build
 import aux_path  # noqa: F401  the levels mark their cells on import
 import opamp  # noqa: F401
+import saar_sense  # noqa: F401
 
 
 def main(out, names):

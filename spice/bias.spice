@@ -9,11 +9,4 @@ xm1 ib_aux ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 xm2 ib_int ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3 ib_cor ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 ib_main ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-cw_ibias ibias vss 10f
-cw_aux ib_aux vss 20f
-cw_int ib_int vss 20f
-cw_cor ib_cor vss 20f
-cw_main ib_main vss 20f
 .ends bias

@@ -28,14 +28,4 @@ xp7 ph2 phb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xn8 phb2 ph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp8 phb2 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half-strength cross-coupled pair pulls the two branches onto one crossing
-
-* wire loads
-cw_clk clk vss 20f
-cw_clkb clkb vss 5f
-cw_ph1 ph1 vss 5f
-cw_ph2 ph2 vss 5f
-cw_phb1 phb1 vss 5f
-cw_phb2 phb2 vss 5f
-cw_ph ph vss 20f
-cw_phb phb vss 20f
 .ends clock_driver
