@@ -5,7 +5,7 @@ SEED ?= 7
 RUN := build/signoff/saar_sense
 CHANNEL_BENCHES := chop forced_offset transfer trim psrr bandwidth range supply stability startup noise swing
 
-.PHONY: all sim trim test pytest signoff pending layout gds picture model model-params model-mc datasheet clean
+.PHONY: all sim trim test pytest signoff pending layout gds lef picture model model-params model-mc datasheet clean
 
 all: test
 
@@ -26,6 +26,20 @@ trim: layout
 
 gds:
 	$(PYTHON_EXE) layout/draw.py build/layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MACRO_PORTS := $(shell sed -n 's/^\.subckt saar_sense //p' spice/saar_sense.spice | wc -w)
+
+# magic can write an empty abstract and still exit 0, so the pins and obstructions are counted as well
+lef: gds
+	@rm -f build/layout/saar_sense.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/layout/saar_sense_lef.log 2>&1 \
+		|| { echo "lef: magic failed, see build/layout/saar_sense_lef.log"; exit 1; }
+	@test -f build/layout/saar_sense.lef \
+		&& test "$$(grep -c '^  PIN ' build/layout/saar_sense.lef)" = $(MACRO_PORTS) \
+		&& grep -q '^  OBS' build/layout/saar_sense.lef \
+		|| { echo "lef: build/layout/saar_sense.lef lacks pins or obstructions, see build/layout/saar_sense_lef.log"; exit 1; }
+	@echo "wrote build/layout/saar_sense.lef"
 
 layout: gds
 	signoff run signoff/opamp.toml --only drc,lvs

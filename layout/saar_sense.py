@@ -1,4 +1,5 @@
-from devices import Cell, SD, centre, drawn, mos, plain_mos, poly_contact, resistor, resistor_marks, snap, stack, tap, via1, via2, via3, wire
+from devices import (Cell, SD, build, centre, drawn, mos, plain_mos, poly_contact, resistor, resistor_marks, snap,
+                     stack, tap, via1, via2, via3, wire)
 
 GAIN_W = 2.85
 GAIN_PITCH = 3.33
@@ -489,4 +490,192 @@ def clock_driver():
     c.label("met2", x_clk, 0.25, "clk")
     c.label("met2", ph["out"], height - 0.25, "ph")
     c.label("met2", mirror(phb["out"]), height - 0.25, "phb")
+    return c
+
+
+MACRO_RING = 5.0           # vss on met1 and vdd on met3, one over the other round the edge
+MACRO_GAP = 2.0
+MACRO_ROW = 7.0            # bottom of bias and clock_driver
+MACRO_UNDER = 4.6          # from their tops to the opamp, room for three bias tracks
+MACRO_CHANNEL = 14.0       # from the opamp's top to the gain network
+MACRO_JOG = 1.5            # input jogs below the gain network
+MACRO_INPUT = 0.6
+
+# heights above the bias top, and above the opamp top in the channel
+MACRO_UNDER_TRACKS = {"ibias": 0.45, "ib_main": 1.2, "ib_cor": 2.0, "ib_int": 2.8, "phase": 2.3}
+MACRO_CHANNEL_TRACKS = {"ib_cor": 5.0, "ib_main": 6.0, "vref": 7.0, "out": 9.0}
+
+
+def via_block(c, x0, y0, x1, y1, low, high):
+    """met`low` up to met`high` over a box, with every cut between"""
+    for level in range(low, high + 1):
+        c.box(f"met{level}", x0, y0, x1, y1)
+    for level in range(low, high):
+        c.cuts("via1" if level == 1 else f"via{level}", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+@drawn
+def saar_sense():
+    c = Cell("saar_sense")
+    op, gain, bias_cell, clock = (build(name) for name in ("opamp", "gain_network", "bias", "clock_driver"))
+    op_w, op_h = op.cell.dbbox().right, op.cell.dbbox().top
+    gain_w, gain_h = gain.cell.dbbox().right, gain.cell.dbbox().top
+    bias_w = bias_cell.cell.dbbox().right
+    clock_w = clock.cell.dbbox().right
+    ring = MACRO_RING
+
+    def at(cell, name):
+        return cell.pins[name][1], cell.pins[name][2]
+
+    # rows from the bottom: bias and clock driver, opamp, channel, gain network
+    row = MACRO_ROW
+    under = row + max(bias_cell.cell.dbbox().top, clock.cell.dbbox().top)
+    oy = under + MACRO_UNDER
+    op_top = oy + op_h
+    gy = op_top + MACRO_CHANNEL
+    gx = ring + MACRO_GAP
+    width = gx + gain_w + MACRO_GAP + ring
+    height = gy + gain_h + MACRO_GAP + ring
+
+    # the input pair is each other's image about a 45 degree line, so the opamp sits as far right of the
+    # gain network's inputs as the pair drops to it
+    spread = (at(op, "inp")[1] - at(op, "inn")[1]) / 2
+    axis = gx + (at(gain, "inp")[0] + at(gain, "inm")[0]) / 2
+    x_inp, x_inm = axis - spread, axis + spread
+    y_jog = gy - MACRO_JOG
+    y_inp, y_inn = oy + at(op, "inp")[1], oy + at(op, "inn")[1]
+    ox = x_inp + y_jog - y_inn
+
+    cx = ox + (at(op, "ph")[0] + at(op, "phb")[0]) / 2 - (at(clock, "ph")[0] + at(clock, "phb")[0]) / 2
+    bx = ox + at(op, "ib_aux")[0] - at(bias_cell, "ib_aux")[0]
+    c.place(gain, gx, gy)
+    c.place(op, ox, oy)
+    c.place(clock, cx, row)
+    c.place(bias_cell, bx, row)
+
+    def op_pin(name):
+        return ox + at(op, name)[0]
+
+    def bias_pin(name):
+        return bx + at(bias_cell, name)[0]
+
+    # supply ring
+    for layer in ("met1", "met3"):
+        for box in ((0, 0, width, ring), (0, height - ring, width, height), (0, 0, ring, height),
+                    (width - ring, 0, width, height)):
+            c.box(layer, *box)
+    c.label("met1", width / 2, 0.5, "vss")
+    c.label("met3", width / 2, height - 0.5, "vdd")
+
+    # inputs: met4 down and met3 across, each changing layer as far from its corner as the other
+    x_pin_p, x_pin_m = gx + at(gain, "inp")[0], gx + at(gain, "inm")[0]
+    wire(c, "met4", [(x_pin_p, gy), (x_pin_p, y_jog), (x_inp, y_jog), (x_inp, y_inp), (x_inp + spread, y_inp)],
+         MACRO_INPUT)
+    via3(c, x_inp + spread, y_inp)
+    wire(c, "met3", [(x_inp + spread, y_inp), (ox + 0.25, y_inp)], MACRO_INPUT)
+    wire(c, "met4", [(x_pin_m, gy), (x_pin_m, y_jog), (x_inm, y_jog), (x_inm, y_inn + spread)], MACRO_INPUT)
+    via3(c, x_inm, y_inn + spread)
+    wire(c, "met3", [(x_inm, y_inn + spread), (x_inm, y_inn), (ox + 0.25, y_inn)], MACRO_INPUT)
+    for y in (y_inp, y_inn):
+        via3(c, ox + 0.25, y)
+
+    # phases as mirror images about the clock driver's axis
+    y_phase = under + MACRO_UNDER_TRACKS["phase"]
+    for net, top in (("ph", 3), ("phb", 4)):
+        x = op_pin(net)
+        wire(c, "met2", [(cx + at(clock, net)[0], under), (cx + at(clock, net)[0], y_phase), (x, y_phase)], 0.4)
+        via2(c, x, y_phase)
+        if top == 4:
+            via3(c, x, y_phase)
+        wire(c, f"met{top}", [(x, y_phase), (x, oy + 0.5)], 0.4)
+
+    # bias lines: ib_aux and ib_int straight up, ib_cor and ib_main round the opamp's right side
+    tracks = {net: under + y for net, y in MACRO_UNDER_TRACKS.items()}
+    channel = {net: op_top + y for net, y in MACRO_CHANNEL_TRACKS.items()}
+    x_right = ox + op_w + 2.0
+    wire(c, "met2", [(bias_pin("ib_aux"), under), (op_pin("ib_aux"), oy + 0.3)], 0.4)
+    wire(c, "met2", [(bias_pin("ib_int"), under), (bias_pin("ib_int"), tracks["ib_int"]),
+                     (op_pin("ib_int"), tracks["ib_int"]), (op_pin("ib_int"), oy + 0.3)], 0.4)
+    for net, x_up in (("ib_cor", x_right), ("ib_main", x_right + 1.0)):
+        wire(c, "met2", [(bias_pin(net), under), (bias_pin(net), tracks[net]), (x_up, tracks[net]),
+                         (x_up, channel[net]), (op_pin(net), channel[net]), (op_pin(net), op_top - 0.3)], 0.4)
+
+    # ibias hops the ib_cor and ib_main risers on met3, then down past the bias to the bottom edge
+    x_ibias = bx + bias_w + 1.1
+    c.box("met2", bias_pin("ibias") - 0.2, under - 0.2, bias_pin("ibias") + 0.2, tracks["ibias"])
+    via2(c, bias_pin("ibias"), tracks["ibias"])
+    wire(c, "met3", [(bias_pin("ibias"), tracks["ibias"]), (x_ibias, tracks["ibias"])], 0.4)
+    via2(c, x_ibias, tracks["ibias"])
+    wire(c, "met2", [(x_ibias, tracks["ibias"]), (x_ibias, 0.2)], 0.4)
+    c.label("met2", x_ibias, 0.25, "ibias")
+
+    # common-mode ties of the opamp
+    x0, x1 = op_pin("aux_cmo"), op_pin("aux_cmi")
+    c.box("met2", min(x0, x1) - 0.25, oy - 0.6, max(x0, x1) + 0.25, oy + 0.25)
+    x0, x1 = sorted((op_pin("int_cmo"), op_pin("int_cmi")))
+    for x in (x0, x1):
+        c.box("met2", x - 0.25, oy - 1.4, x + 0.25, oy + 0.25)
+    c.box("met2", x0 - 0.25, oy - 1.4, x1 + 0.25, oy - 1.0)
+
+    # out: up from the opamp to met4, along the channel to the gain network and on to the right edge
+    x_out = op_pin("out")
+    c.box("met2", x_out - 1.0, op_top - 0.3, x_out + 1.0, op_top + 2.4)
+    via_block(c, x_out - 1.0, op_top + 0.3, x_out + 1.0, op_top + 2.3, 2, 4)
+    y_out = channel["out"]
+    c.box("met4", x_out - 1.0, op_top + 0.3, x_out + 1.0, y_out + 1.0)
+    c.box("met4", x_out - 1.0, y_out - 1.0, width, y_out + 1.0)
+    x_gain_out = gx + at(gain, "out")[0]
+    c.box("met4", x_gain_out - 0.5, y_out, x_gain_out + 0.5, gy + 0.5)
+    c.label("met4", width - 0.3, y_out, "out")
+
+    # vref drops under out on met2 to the right edge
+    x_vref = gx + at(gain, "vref")[0]
+    c.box("met4", x_vref - 0.5, gy - 1.2, x_vref + 0.5, gy + 0.5)
+    via3(c, x_vref, gy - 0.8)
+    via2(c, x_vref, gy - 0.8)
+    wire(c, "met2", [(x_vref, gy - 0.8), (x_vref, channel["vref"]), (width - 0.25, channel["vref"])], 0.5)
+    c.label("met2", width - 0.3, channel["vref"], "vref")
+
+    # sense inputs straight up to the top edge
+    for net in ("sense_p", "sense_n"):
+        x = gx + at(gain, net)[0]
+        c.box("met4", x - 1.0, gy + gain_h - 0.5, x + 1.0, height)
+        c.label("met4", x, height - 0.3, net)
+
+    # trim word and clock on the left edge
+    for k in range(5):
+        y = gy + at(gain, f"g{k}")[1]
+        c.box("met2", 0, y - 0.16, gx + 0.5, y + 0.16)
+        c.label("met2", 0.25, y, f"g{k}")
+    x_clk = cx + at(clock, "clk")[0]
+    y_clk = (ring + row) / 2
+    wire(c, "met2", [(x_clk, row), (x_clk, y_clk), (0.2, y_clk)], 0.4)
+    c.label("met2", 0.25, y_clk, "clk")
+
+    # vss ties: gain network top and right, opamp bottom either side of the drivers, bias and clock rails
+    c.box("met1", gx, gy + gain_h - 0.5, gx + gain_w, height - ring + 0.1)
+    c.box("met1", gx + gain_w - 1.5, gy, width - ring + 0.1, gy + gain_h)
+    for x0, x1 in ((10.0, 80.0), (300.0, 360.0)):
+        c.box("met1", ox + x0, ring - 0.1, ox + x1, oy + 0.9)
+    for x, w in ((cx, clock_w), (bx, bias_w)):
+        c.box("met1", x, ring - 0.1, x + w, row + 0.4)
+
+    # vdd ties: the gain network's buffer column between the trim lines, the opamp's top bus through the
+    # channel, and the two driver rails joined and taken down to the ring
+    for k in range(4):
+        y = gy + at(gain, f"g{k}")[1] + 1.5
+        via1(c, gx + 0.3, y)
+        via2(c, gx + 0.3, y)
+        c.box("met3", 0, y - 0.25, gx + 0.55, y + 0.25)
+    # Narrow fingers reach the opamp's bus: met1 over 3 um wide needs 0.28 um of space, which the bus's
+    # neighbours inside the opamp do not have.
+    for k in range(4):
+        c.box("met1", x_out + 3.0 + 8.0 * k, op_top - 0.5, x_out + 5.5 + 8.0 * k, op_top + 1.0)
+    c.box("met1", x_out + 3.0, op_top + 0.5, width - ring - 1.3, op_top + 3.3)
+    via_block(c, width - ring - 4.3, op_top + 0.5, width - ring - 1.3, op_top + 3.3, 1, 3)
+    c.box("met3", width - ring - 4.3, op_top + 0.5, width, op_top + 3.3)
+    rail = row + clock.cell.dbbox().top
+    c.box("met1", cx - 3.0, rail - 0.8, bx + bias_w, rail)
+    via_block(c, cx - 3.0, rail - 3.2, cx - 0.6, rail, 1, 3)
+    c.box("met3", cx - 3.0, 0, cx - 0.6, rail)
     return c
