@@ -50,6 +50,7 @@ layout: gds
 picture: gds
 	$(PYTHON_EXE) doc/picture.py build/layout/aux_path.gds doc/aux_path.png
 	$(PYTHON_EXE) doc/picture.py build/layout/opamp.gds doc/opamp.png
+	$(PYTHON_EXE) doc/picture.py build/layout/saar_sense.gds doc/saar_sense.png
 
 test: pytest layout model signoff pending
 

@@ -473,6 +473,23 @@ of the extraction: a scratch copy of the netlist without its capacitors under
 reads -3.86 uV, so no single coupling carries it. It stays under 10 uV, so no
 asymmetry of the layout is mended for it.
 
+Leg wiring of the drawn gain network
+------------------------------------
+
+The first draft of gain_network carried 27 ohm of metal in series with each
+R1, because the strip ends were joined by minimum-width tracks. The R1 tracks
+are now 2 um wide and the risers on the mirror axis have via arrays. Leg b's
+wiring is leg a's drawn through a mirror about the middle of the array, moved
+2.4 um to the left so that the tracks of the two legs do not land on one
+another, and the stubs are lengthened and shortened to match. A resistance
+extraction of gain_network (`signoff run` of a scratch configuration with
+parasitics "rc", the layout of commit 501c046, outside CI), solved with each
+strip as its drawn body at 319.8 ohm a square and the switches open, reads
+9,841.557 ohm from sense_n to inm and from sense_p to inp, 7.57 ohm of wiring
+above the strips alone in each leg, so the legs agree within 0.001 ohm. The
+feedback legs read 202,334.370 and 202,334.365 ohm with the switches open and
+190,895.288 and 190,895.291 ohm with all five closed (7.2 ohm a switch).
+
 Forced offset on the drawn amplifier
 ------------------------------------
 
