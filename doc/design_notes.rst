@@ -554,7 +554,29 @@ chop --corner ss_1v62_105` on its tree before it was committed). The row
 keeps 23 uV of margin, and the figure the datasheet gives is the one of the
 shorter deck.
 
-FINAL_CI_TEXT
+CI on a clean clone at commit 0173f1b, with its processes held to two cores,
+took 100 min 13 s of wall time and 196.5 core-minutes (194 min 53 s of user
+and 1 min 38 s of system time), against the budget of 150. chop took 74.2 of
+them at 18.5 s a run, and trim 27.2. Other work ran on the remaining six cores
+during parts of that run: layout checks of the next level, and a few single
+chop runs by hand for the comparisons in this section. The budget is
+therefore missed after two recorded attempts (commits 7317637 and 0173f1b),
+and it stands in signoff/pending with this figure.
+
+Most of the gap is the speed of this machine on the day, not the benches. The
+chop deck of commit bdd0896, whose runs took 14.3 s on average with eight
+side by side in CI on 2026-12-24, took 38.8 s and then 27.0 s alone on one
+core on 2026-12-25 (tt_1v80_27, sample 1, 0 V, by hand with ngspice), and the
+deck of commit 0173f1b took 20.8 s beside it. By time points, the chop deck
+of commit 0173f1b does 5,757 at tt_1v80_27 sample 1 against 10,763 for that
+of commit bdd0896, and on this machine the same deck varies by a factor of
+1.4 from one hour to the next. The wall time of the two-core run, 100 min,
+is within the limit of 120 minutes for one CI run. A third attempt has not
+been made. What is left without moving a figure is small: the input-step
+levels of trim are 60 and 80 us long where every one settled within 21 us in
+this run, and a level of 50 us would save about 12 % of trim, 3
+core-minutes, while the fixed cost of a chopped deck (1.4 s to read the
+models and 0.5 s for its two operating points) is a tenth of a chop run.
 
 Slow-corner setup of the code prediction
 ----------------------------------------

@@ -51,33 +51,33 @@ Each block is one SPICE subcircuit in `spice/`, kept by hand. The repeated unit 
 
 ## Results
 
-Every figure below comes from CI at commit bdd0896 (`bash .ci/run` on a clean clone beside the shared documents, with an empty HOME, 2026-12-24, this machine, 8 cores), read from the `spec/table.md` of its `signoff run signoff/saar_sense.toml`. That run ended SIGNOFF OPEN: every row was met, and its one open item is the planted fault nested_miller_swapped, which no longer moves the gain and stands in signoff/pending as a listed miss (Design notes, Planted nested Miller fault and a margin of 419 degrees); the same patch planted as nested_miller_swapped_loop was caught. Every channel bench simulated the extraction of the drawn auxiliary path (aux_path with both choppers, aux_ota and ripple_integrator, capacitance only, parallel fingers joined) and the schematics of the other blocks with estimated wire loads, so signoff tags each row "schematic" and `make sim` tags it "schematic, aux_path extracted". Transfer and trim read each level once it has settled (under Verification), so the gain at the corners no longer carries the slow tail that CI at commit 5586de8 read as 19.659 at ff_1v62_105 and as a gain error of 0.444 % at ss_1v62_105 (Design notes, Slow tail at 1.62 V). Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
+Every figure below comes from CI at commit c70ce8b (`bash .ci/run` on a clean clone beside the shared documents, with an empty HOME, 2026-12-25, this machine, 8 cores), read from the `spec/table.md` of its `signoff run signoff/saar_sense.toml`. That run ended SIGNOFF OPEN: every row was met, and its one open item is the planted fault nested_miller_swapped, which no longer moves the gain and stands in signoff/pending as a listed miss (Design notes, Planted nested Miller fault and a margin of 419 degrees); the same patch planted as nested_miller_swapped_loop was caught. Every channel bench simulated the joined extraction of the drawn opamp (capacitance only, parallel fingers and series strip chains joined) and the schematics of gain_network, bias, clock_driver and saar_sense with no wire load, so signoff tags each row "schematic" and `make sim` tags it "schematic, opamp extracted". Binding rows run at 0 V and 0.3 V common mode at each corner below. Offset and ripple take 30 fixed-seed mismatch samples at each of the four corners of the specification.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| offset, mean and three sigma (uV) | -100 to 100 | -76.1 (range -76.1 to 53.4) | ss_1v62_105, 0 V | met, aux_path extracted |
-| gain error after trim (%) | 0.3 | 0.077 | ss_1v62_105, 0 V | met, aux_path extracted |
-| gain error at the corner (%) | 0.5 | 0.087 | ff_1v62_105, 0.3 V | met, aux_path extracted |
-| ripple, worst sample (mV pp) | 2 | 0.257 | ff_1v98_0, 0 V, sample 21 | met, aux_path extracted |
-| supply rejection at 20 kHz (dB) | 40 | 55.8 | ss_1v62_105, 0.3 V | met, aux_path extracted |
-| closed-loop bandwidth (kHz) | 50 | 229.2 | ss_1v62_105, 0.3 V | met, aux_path extracted |
-| linear range low end at 1.62 V (V) | 0.4 | 0.0004 | ff_1v62_105, 0.3 V | met, aux_path extracted |
-| linear range high end at 1.62 V (V) | 1.4 | 1.608 | ss_1v62_105, 0 V | met, aux_path extracted |
-| supply current, tt_1v80_27 (uA) | 350 | 167.5 | tt_1v80_27 | met, aux_path extracted |
-| gain at the middle code, typical (V/V) | 19.4 to 20.6 | 20.020 | tt_1v80_27, 0.3 V | met, aux_path extracted |
-| gain at the middle code, every corner (V/V) | 19.4 to 20.6 | 20.021 (range 20.019 to 20.021) | ff_1v62_105, 0.3 V | met, aux_path extracted |
-| channel loop phase margin (deg) | 45 | 73.0 | ss_1v62_0, 0 V | met, aux_path extracted |
-| aux_ota common-mode loop phase margin (deg) | 45 | 84.0 | ff_1v98_0, 0 V | met, aux_path extracted |
-| ripple_integrator common-mode loop phase margin (deg) | 45 | 119.2 | ff_1v98_0, 0 V | met, aux_path extracted |
-| start-up settling to 1 mV (us) | 200 | 33.3 | ff_1v62_105 | met, aux_path extracted |
-| settling of a 1 V output step to 0.1 % (us, own row) | 30 | 20.96 (range 7.42 to 20.96) | ff_1v62_105, 0 V | met, aux_path extracted |
-| correction range, offset with 15 mV forced either way into the main path (uV, own row) | -100 to 100 | -30.5 (range -30.5 to 15.0) | ff_1v62_105, 0 V | met, aux_path extracted |
-| model bandwidth against the transistors (%) | 15 | 8.52 (range 4.97 to 8.52) | ff_1v98_0 | met, model against aux_path extracted |
-| noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 104.7 (range 74.7 to 104.7) | ff_1v62_105 | missed, aux_path extracted |
-| distance from VDD sourcing 1 mA (mV, stretch) | 200 | 151.3 | ss_1v62_105 | met, aux_path extracted |
-| distance from ground sinking 1 mA (mV, stretch) | 200 | 182.3 | ss_1v62_105 | met, aux_path extracted |
+| offset, mean and three sigma (uV) | -100 to 100 | -73.8 (range -73.8 to 47.1) | ss_1v62_105, 0 V | met, opamp extracted |
+| gain error after trim (%) | 0.3 | 0.076 | ss_1v62_105, 0 V | met, opamp extracted |
+| gain error at the corner (%) | 0.5 | 0.087 | ff_1v62_105, 0.3 V | met, opamp extracted |
+| ripple, worst sample (mV pp) | 2 | 0.409 | ff_1v98_0, 0.3 V, sample 19 | met, opamp extracted |
+| supply rejection at 20 kHz (dB) | 40 | 56.9 | ss_1v62_105, 0.3 V | met, opamp extracted |
+| closed-loop bandwidth (kHz) | 50 | 212.9 | ss_1v62_105, 0.3 V | met, opamp extracted |
+| linear range low end at 1.62 V (V) | 0.4 | 0.0004 | ff_1v62_105, 0.3 V | met, opamp extracted |
+| linear range high end at 1.62 V (V) | 1.4 | 1.608 | ss_1v62_105, 0 V | met, opamp extracted |
+| supply current, tt_1v80_27 (uA) | 350 | 166.9 | tt_1v80_27 | met, opamp extracted |
+| gain at the middle code, typical (V/V) | 19.4 to 20.6 | 20.020 | tt_1v80_27, 0.3 V | met, opamp extracted |
+| gain at the middle code, every corner (V/V) | 19.4 to 20.6 | 20.021 (range 20.019 to 20.021) | ff_1v62_105, 0.3 V | met, opamp extracted |
+| channel loop phase margin (deg) | 45 | 72.4 | ss_1v62_105, 0.3 V | met, opamp extracted |
+| aux_ota common-mode loop phase margin (deg) | 45 | 85.8 | ss_1v62_0, 0 V | met, opamp extracted |
+| ripple_integrator common-mode loop phase margin (deg) | 45 | 119.3 | ff_1v98_0, 0 V | met, opamp extracted |
+| start-up settling to 1 mV (us) | 200 | 27.5 | ff_1v62_105 | met, opamp extracted |
+| settling of a 1 V output step to 0.1 % (us, own row) | 30 | 17.31 (range 7.45 to 17.31) | ff_1v62_105, 0 V | met, opamp extracted |
+| correction range, offset with 15 mV forced either way into the main path (uV, own row) | -100 to 100 | -21.3 (range -21.3 to 9.6) | ff_1v62_105, 0 V | met, opamp extracted |
+| model bandwidth against the transistors (%) | 15 | 6.62 (range 4.21 to 6.62) | ff_1v98_0 | met, model against opamp extracted |
+| noise at 1 kHz, choppers static, an estimate from .noise (nV/rtHz, stretch) | 60 | 102.3 (range 73.4 to 102.3) | ff_1v62_105 | missed, opamp extracted |
+| distance from VDD sourcing 1 mA (mV, stretch) | 200 | 150.7 | ss_1v62_105 | met, opamp extracted |
+| distance from ground sinking 1 mA (mV, stretch) | 200 | 181.2 | ss_1v62_105 | met, opamp extracted |
 
-The rows of the drawn path alone come from `signoff run signoff/aux_path.toml` in the same CI run at commit bdd0896, whose layout is that of 63e6678, which ended SIGNOFF PASS: zero DRC errors in Magic and KLayout and an LVS match for all four cells, the planted layout fault caught, and the phase margins of the aux_ota and ripple_integrator common-mode loops at least 111.1 and 119.3 degrees over the four corners and both common modes.
+The rows of the drawn path and of the drawn amplifier alone come from `signoff run signoff/aux_path.toml` and `signoff run signoff/opamp.toml` in the same CI run, which ended SIGNOFF PASS: zero DRC errors in Magic and KLayout and an LVS match for every cell, the planted layout fault caught, the phase margins of the aux_ota and ripple_integrator common-mode loops at least 111.1 and 119.3 degrees, and the phase margin of the channel loop around the drawn opamp at least 71.99 degrees, over the four corners and both common modes.
 
 The noise row is a stretch row and gates nothing. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the chopped channel is an estimate from `.noise` with the choppers held static. Most of it is flicker noise of the NMOS folding sinks of aux_ota.
 
@@ -97,7 +97,7 @@ The last corner is the project's own. It is a crossing of the specification's ra
 
     make sim CORNER=ss_1v62_105    # every channel bench at one corner; one line a row, common mode and corner, with the worst sample
     make trim SEED=7               # production trim on mismatch sample 7 at 27 C and 1.8 V: the code and the residual gain error
-    make layout                    # draws the opamp and its cells, checks DRC and LVS, leaves the extracted netlists in build/extracted
+    make layout                    # draws every cell, checks DRC and LVS of the opamp and its cells, leaves their extracted netlists in build/extracted
     make model-mc                  # production trim over 1,000 mismatch samples of the behavioural model, recorded in model/
     make datasheet                 # doc/datasheet.md and its plots from the last whole channel run and the model-mc record
 
@@ -209,33 +209,35 @@ Every bench is a plain ngspice deck in `benches/` that drives the channel as the
 
 A level that follows a step of input or code, and the first level of a run, is read only once two successive windows of 20 chopping periods (10 us) agree within 20 uV at OUT (1 uV at the input), searched period by period from 20 us after the step, three times the longest tail time constant that the settling bench showed (6.5 us at ss_1v62_105, fitted to the tails of scratch runs of the settling bench on the circuit of commit 785836b), and a level that has not settled when its deck ends fails its row instead of printing a figure (`measure.first_settled_mean`). transfer and trim follow this, trim at its production step (27 C, 1.8 V) and at its corner step alike, and each prints the time at which every level settled. The range bench sweeps the input in 5 mV steps and then halves a bracket of 5 mV eight times at each end, which leaves each end within 20 uV of input, in 9.4 s a run on average in CI at commit bdd0896, in place of the sweep of 441 points. The other transients simulate only as far as their last window, save only the nodes that their figures read, and take steps of at most 20 ns, except chop, whose steps are at most 40 ns (Design notes, CI time with the opamp drawn).
 
-The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults each make the transfer_typical row fail: `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input, and `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
+The offset figure of each sample is its quiet offset plus the larger of the two supply-induced shifts, taken in the direction of the quiet offset, because a disturbance half a period later shifts the offset the other way. Two planted circuit faults are aimed at the transfer_typical row: `tests/faults/feedback_strip_short.patch` types one strip of R2a ten times too short, which the model bench shows as a ratio of 18.15 at the middle code, and makes the row fail, while `tests/faults/nested_miller_swapped.patch` puts the nested Miller capacitor on the wrong integrator input and no longer moves the gain, so it stands in signoff/pending as a listed miss, and the same patch planted as nested_miller_swapped_loop makes loop_phase_margin fail. `tests/faults/neighbour_search_short.patch` stops the neighbour search of the trim state machine one code early and makes trim_fsm_bench fail. The planted layout fault is described under Drawn core. Block testbenches for each leaf block are in `benches/blocks/` and run by hand outside CI.
 
-CI (`bash .ci/run` on a clean clone at commit bdd0896 beside the shared documents, with an empty HOME) took 18 min 17 s of wall time and 118.9 core-minutes of user plus system time (117 min 17 s and 1 min 36 s, as `time` reports them) on 8 cores, against a budget of 150 core-minutes (Architecture, Verification): 435 pytest tests, `make layout`, `signoff run signoff/aux_path.toml` (SIGNOFF PASS) and `signoff run signoff/saar_sense.toml` (SIGNOFF OPEN, the listed miss above). Shared evenly by 2 cores that would be about 60 minutes, which was not timed. The table gives each bench of the channel configuration in that run. A bench's wall time runs from the start of its first run to the end of its last, and its core-minutes are the sum of its runs' wall times, each ngspice run on one thread, both read from the times of the files in each run's folder under `build/signoff/saar_sense/spec`. The trim_flow bench runs OpenROAD on two threads, so its core time may be up to twice the figure given.
+CI (`bash .ci/run` on a clean clone beside the shared documents, with an empty HOME) was timed at commit 0173f1b with its processes held to two cores (`taskset -c 0,1`), where signoff runs two benches at a time, as on a 2-core machine. It took 100 min 13 s of wall time and 196.5 core-minutes of user plus system time (194 min 53 s and 1 min 38 s, as `time` reports them), against a budget of 150 core-minutes (Architecture, Verification), which it misses (Design notes, CI time with the opamp drawn), and it ran 439 pytest tests, `make layout`, `signoff run signoff/aux_path.toml`, `signoff run signoff/opamp.toml` and `signoff run signoff/saar_sense.toml`. The table gives each bench of the channel configuration in that run. A bench's wall time runs from the start of its first run to the end of its last, and its core-minutes are the sum of its runs' wall times, each ngspice run on one thread, both read from the times of the files in each run's folder under `build/signoff/saar_sense/spec`. The trim_flow bench runs OpenROAD on two threads, so its core time may be up to twice the figure given.
 
 | bench | runs | wall (min) | core-minutes | mean run (s) | budget (core-minutes) |
 |---|---|---|---|---|---|
-| chop | 240 | 7.3 | 57.2 | 14.3 | 85 |
-| trim | 10 | 3.1 | 15.9 | 95.2 | 15 |
-| transfer | 10 | 1.6 | 7.7 | 46.4 | |
-| settling | 10 | 1.2 | 5.7 | 34.5 | 6 |
-| trim_flow | 1 | 4.4 | 4.4 | 262.6 | |
-| psrr | 10 | 1.0 | 4.3 | 25.6 | |
-| bandwidth | 10 | 1.0 | 4.1 | 24.4 | |
-| model | 5 | 1.2 | 4.0 | 48.5 | |
-| forced_offset | 20 | 0.6 | 2.0 | 6.0 | |
-| startup | 5 | 0.4 | 1.7 | 20.5 | |
-| range | 10 | 0.4 | 1.6 | 9.4 | 3 |
-| trim_fsm | 1 | 1.3 | 1.3 | 78.2 | |
-| stability | 10 | 0.2 | 0.3 | 2.0 | |
-| supply | 1 | 0.1 | 0.1 | 7.0 | |
-| swing | 5 | 0.1 | 0.1 | 0.8 | |
-| noise | 5 | 0.1 | less than 0.1 | 0.6 | |
-| benches | 353 | 16.3 | 110.5 | | |
-| the rest: pytest, the private Python environment, `make layout`, the aux_path configuration (35 s of checks), the four planted faults of the channel (61 s), OpenVAF | | | 8.4 | | 9 |
-| total | | 18.3 | 118.9 | | 150 |
+| chop | 240 | 37.2 | 74.2 | 18.5 | 62 |
+| trim | 10 | 13.8 | 27.2 | 163.2 | 17 |
+| trim_flow | 1 | 13.4 | 13.4 | 804.1 | |
+| transfer | 10 | 6.3 | 12.4 | 74.5 | |
+| settling | 10 | 7.5 | 9.3 | 55.5 | 6 |
+| model | 5 | 5.3 | 8.5 | 102.4 | |
+| bandwidth | 10 | 4.3 | 8.0 | 47.9 | |
+| psrr | 10 | 3.9 | 7.2 | 43.3 | |
+| forced_offset | 20 | 6.3 | 6.3 | 18.8 | |
+| startup | 5 | 2.9 | 5.0 | 59.7 | |
+| range | 10 | 2.0 | 3.3 | 20.0 | 3 |
+| trim_fsm | 1 | 2.8 | 2.8 | 166.7 | |
+| stability | 10 | 0.5 | 0.8 | 4.9 | |
+| supply | 1 | 0.3 | 0.3 | 16.4 | |
+| swing | 5 | 0.1 | 0.1 | 1.4 | |
+| noise | 5 | 0.1 | 0.1 | 1.1 | |
+| benches | 353 | | 178.8 | | |
+| the rest, by difference: pytest, the private Python environment, `make layout`, the aux_path and opamp configurations, the four planted faults of the channel (444 s of wall time), OpenVAF | | | 17.7 | | 15 |
+| total | | 100.2 | 196.5 | | 150 |
 
-The budget groups psrr, bandwidth, startup, transfer, forced_offset and supply at 25 core-minutes, which they hold with 19.9, and model, trim_fsm, trim_flow, stability, noise and swing at 12, which they hold with 10.1 if trim_flow's second thread is left out and miss by up to 2.5 with it. The trim bench is 0.9 core-minutes over its own budget of 15, since reading every level once settled lengthens its decks; the total holds. The wall time of the benches is that of the channel configuration's spec check (979 s), in which signoff runs the benches side by side.
+The budget groups psrr, bandwidth, startup, transfer, forced_offset and supply at 22 core-minutes, which they miss with 39.2, and model, trim_fsm, trim_flow, stability, noise and swing at 14, which they miss with 25.7. Other work ran on the machine's remaining six cores during parts of that run. On this machine the time of a run varies with the day and the hour: the chop deck of commit bdd0896, at 14.3 s a run in CI on 2026-12-24 with eight runs side by side, took 27.0 to 38.8 s alone on 2026-12-25 (Design notes, CI time with the opamp drawn). CI at commit 08fb85d on all 8 cores took 43 min 13 s of wall time and 289 core-minutes, since a run slows down with eight beside it (35.0 s for a chop run on average).
+
+The last CI, at commit c70ce8b on all 8 cores, with the drawn gain network, bias, clock driver and top cell and their schematics without wire loads, took 44 min 31 s of wall time and 294.5 core-minutes (292 min 5 s and 2 min 24 s), ended SIGNOFF PASS for aux_path and opamp and SIGNOFF OPEN for the channel with the listed miss above, and exited 0; it was not timed on two cores.
 
 ## Documents
 
