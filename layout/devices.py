@@ -66,6 +66,23 @@ class Cell:
         self.cell.insert(db.DCellInstArray(other.cell.cell_index(), trans))
 
 
+class Mirror:
+    """Draws through the mirror x -> width - x and hands back the shapes in the caller's coordinates."""
+
+    def __init__(self, cell, width):
+        self.cell = cell
+        self.width = width
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.box(layer, self.width - x1, y0, self.width - x0, y1)
+        return (snap(x0), snap(y0), snap(x1), snap(y1))
+
+    def cuts(self, layer, x0, y0, x1, y1):
+        self.cell.cuts(layer, self.width - x1, y0, self.width - x0, y1)
+
+
 # contacts and vias
 
 def via1(c, x, y):

@@ -1,7 +1,7 @@
 import math
 
-from devices import (CUTS, Cell, IMPLANT_MARGIN, SD, build, centre, chain, drawn, flipped, mim, mos, snap, tap, via1,
-                     via2, via3, wire)
+from devices import (CUTS, Cell, IMPLANT_MARGIN, Mirror, SD, build, centre, chain, drawn, flipped, mim, mos, snap, tap,
+                     via1, via2, via3, wire)
 
 
 CORRECTION_WIDTH = 36.0
@@ -31,25 +31,9 @@ CORRECTION_NETS = {False: {"source": "source_p", "out": "outn", "in": "inp"},
         True: {"source": "source_n", "out": "outp", "in": "inn"}}
 
 
-class Mirror:
-    """Draws through the mirror x -> CORRECTION_WIDTH - x and hands back the shapes in the caller's coordinates."""
-
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.cell.box(layer, CORRECTION_WIDTH - x1, y0, CORRECTION_WIDTH - x0, y1)
-        return (snap(x0), snap(y0), snap(x1), snap(y1))
-
-    def cuts(self, layer, x0, y0, x1, y1):
-        self.cell.cuts(layer, CORRECTION_WIDTH - x1, y0, CORRECTION_WIDTH - x0, y1)
-
-
 def half(c, mirrored):
     """xm1, xmtp, their well and wiring (or xm2 and xmtn through the mirror); returns the x of its drain and gate risers in the cell."""
-    h = Mirror(c) if mirrored else c
+    h = Mirror(c, CORRECTION_WIDTH) if mirrored else c
     nets = CORRECTION_NETS[mirrored]
 
     # the pair transistor in its own well, tapped on the outer side and tied to its source

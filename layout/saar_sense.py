@@ -1,5 +1,5 @@
-from devices import (Cell, SD, build, centre, drawn, mos, plain_mos, poly_contact, resistor, resistor_marks, snap,
-                     stack, tap, via1, via2, via3, wire)
+from devices import (Cell, Mirror, SD, build, centre, drawn, mos, plain_mos, poly_contact, resistor, resistor_marks,
+                     snap, stack, tap, via1, via2, via3, wire)
 
 GAIN_W = 2.85
 GAIN_PITCH = 3.33
@@ -356,22 +356,6 @@ CLOCK_X_OUTPUT = CLOCK_AXIS - 1.4      # last stage of each branch, beside the i
 CLOCK_TRACKS = {"first": 3.65, "clkb": 4.15, "second": 4.65, "cross_ph": 5.65, "cross_phb": 5.15}
 
 
-class ClockMirror:
-    """Draws through the mirror about the cell's axis and hands back shapes in the caller's coordinates."""
-
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.cell.box(layer, 2 * CLOCK_AXIS - x1, y0, 2 * CLOCK_AXIS - x0, y1)
-        return (snap(x0), snap(y0), snap(x1), snap(y1))
-
-    def cuts(self, layer, x0, y0, x1, y1):
-        self.cell.cuts(layer, 2 * CLOCK_AXIS - x1, y0, 2 * CLOCK_AXIS - x0, y1)
-
-
 def strip_tap(h, x, y):
     h.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     via1(h, x, y)
@@ -470,7 +454,7 @@ def clock_driver():
 
     # the two branches as mirror images, the input inverter between their output stages
     ph = branch(c, "ph")
-    phb = branch(ClockMirror(c), "phb")
+    phb = branch(Mirror(c, 2 * CLOCK_AXIS), "phb")
     x_input = CLOCK_AXIS - SD - CLOCK_L / 2
     inverter(c, x_input, 0.5, 1.5, CLOCK_TRACKS["first"], [CLOCK_TRACKS["clkb"]])
     clock_track(c, CLOCK_TRACKS["clkb"], ph["clkb"], mirror(phb["clkb"]))
